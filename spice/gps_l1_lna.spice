@@ -1,0 +1,19 @@
+* GPS L1 LNA macro, top level
+
+.subckt gps_l1_lna vdd vss rf_in rf_out test_mode test_sel test_pin
+
+* bias
+xbias vdd vss pbias cgm_bias
+xmirror vdd vss pbias vgate vgb nsink icopy bias_mirror
+
+* amplifier
+xcore vdd vss rf_in rf_out src vgate lna_core
+xls src vss lumped_inductor l=1.2n q=8
+xlload vdd rf_out lumped_inductor l=27n q=8
+
+* test path
+xdet vdd vss rf_out det_out vgb nsink env_detector
+xlogic vdd vss test_mode test_sel en_det en_det_b en_copy en_copy_b mode_logic
+xmux vdd vss det_out icopy test_pin en_det en_det_b en_copy en_copy_b test_mux
+
+.ends

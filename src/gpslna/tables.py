@@ -1,0 +1,75 @@
+"""Reader for the tables that ngspice writes with wrdata."""
+
+import math
+import os
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """Input that cannot give a trustworthy figure."""
+
+
+def check_scale(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError(f"{name} needs at least two points")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(values) <= 0):
+        index = int(np.argmax(np.diff(values) <= 0)) + 1
+        raise MeasurementError(f"{name} does not increase at point {index} ({values[index]:.9g})")
+    return values
+
+
+def check_values(values, length, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (length,):
+        raise MeasurementError(f"{name} has {values.size} points where its scale has {length}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
+
+
+def read_table(path, columns=None):
+    """Return the names and the rows of a wrdata file written with wr_singlescale and wr_vecnames."""
+    label = os.path.basename(path)
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{label} is missing from {os.path.dirname(path) or '.'}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{label} cannot be read: {error}") from None
+
+    # header
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasurementError(f"{label} is empty")
+    _, names = numbered[0]
+    if columns is not None and names != list(columns):
+        raise MeasurementError(f"{label} has columns {' '.join(names)}, expected {' '.join(columns)}")
+    if len(set(names)) != len(names):
+        # complex vectors are written as two columns under one name
+        raise MeasurementError(f"{label} repeats a column name ({' '.join(names)}), write real vectors only")
+    if len(names) < 2:
+        raise MeasurementError(f"{label} has no data column beside its scale")
+
+    # rows
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasurementError(f"{label} line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{label} line {number} does not parse: {lines[number - 1].strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{label} line {number} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError(f"{label} has {len(rows)} data rows, needs at least two")
+
+    data = np.array(rows)
+    check_scale(data[:, 0], f"{label} column {names[0]}")
+    return names, data

@@ -1,0 +1,154 @@
+import math
+
+import numpy as np
+import pytest
+
+from gpslna.startup import final_value, measure_startup, settle_time
+from gpslna.tables import MeasurementError
+
+TIME = np.linspace(0, 40e-6, 4001)
+TAU = 1e-6
+
+
+def charging(tau=TAU, delay=0.0, final=4e-3):
+    """Current rising as 1 - exp(-t / tau) after a delay, within 5% of final at delay + tau ln 20."""
+    return final * np.where(TIME > delay, -np.expm1(-(TIME - delay) / tau), 0.0)
+
+
+def write_startup(folder, columns, time=TIME):
+    names = ["time", *columns]
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(time, *columns.values()):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+
+
+# known settling
+
+def test_exponential_settles_at_tau_ln20():
+    assert settle_time(TIME, charging()) == pytest.approx(TAU * math.log(20), abs=2e-9)
+
+
+def test_delayed_exponential():
+    assert settle_time(TIME, charging(delay=5e-6)) == pytest.approx(5e-6 + TAU * math.log(20), abs=2e-9)
+
+
+def test_negative_current_falling_from_above():
+    # -2 mA (1 + 0.5 exp(-t / tau)) is within 5% once 0.5 exp(-t / tau) = 0.05
+    current = -2e-3 * (1 + 0.5 * np.exp(-TIME / TAU))
+    assert settle_time(TIME, current) == pytest.approx(TAU * math.log(10), abs=2e-9)
+
+
+def test_ringing_settles_at_its_last_excursion():
+    # the envelope 0.3 exp(-t / tau) reaches 5% at tau ln 6, the last peak outside comes before that
+    current = 1e-3 * (1 + 0.3 * np.exp(-TIME / TAU) * np.cos(2 * math.pi * TIME / 0.4e-6))
+    settled = settle_time(TIME, current)
+    assert 1.4e-6 < settled < TAU * math.log(6)
+    assert np.all(abs(current[TIME >= settled] / 1e-3 - 1) <= 0.05 + 1e-12)
+
+
+def test_settled_from_the_start():
+    assert settle_time(TIME, np.full(TIME.size, 1e-3)) == 0.0
+
+
+def test_final_value_is_the_mean_of_the_last_percent():
+    # the last 1% holds 41 samples
+    assert final_value(TIME, np.where(TIME > 39.595e-6, 2.0, 1.0)) == pytest.approx(2.0)
+    assert final_value(TIME, np.where(TIME > 39.795e-6, 2.0, 1.0)) == pytest.approx((20 + 2 * 21) / 41)
+
+
+def test_final_value_takes_at_least_five_samples():
+    # samples every 0.2 us, so the last 1% holds only three
+    time = np.linspace(0, 40e-6, 201)
+    assert final_value(time, np.where(time > 38.9e-6, 2.0, 1.0)) == pytest.approx(2.0)
+    assert final_value(time, np.where(time > 39.3e-6, 2.0, 1.0)) == pytest.approx((1 + 2 * 4) / 5)
+
+
+# later column wins
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_later_settling_column_sets_the_figure(tmp_path, slow_first):
+    slow, fast = charging(tau=2 * TAU), charging(tau=TAU, final=-50e-6)
+    columns = {"i_lna": slow, "i_copy": fast} if slow_first else {"i_lna": fast, "i_copy": slow}
+    write_startup(tmp_path, columns)
+    figures = measure_startup(str(tmp_path))
+    slow_us, fast_us = 2 * math.log(20), math.log(20)
+    assert figures["settle_us"] == pytest.approx(slow_us, abs=1e-3)
+    assert figures["settle_i_lna_us"] == pytest.approx(slow_us if slow_first else fast_us, abs=1e-3)
+    assert figures["settle_i_copy_us"] == pytest.approx(fast_us if slow_first else slow_us, abs=1e-3)
+    assert list(figures) == ["settle_us", "settle_i_lna_us", "settle_i_copy_us"]
+
+
+def test_third_column_is_measured_alike(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": charging(), "i_det": charging(delay=10e-6)})
+    figures = measure_startup(str(tmp_path))
+    assert figures["settle_i_det_us"] == pytest.approx(10 + math.log(20), abs=1e-3)
+    assert figures["settle_us"] == figures["settle_i_det_us"]
+
+
+# currents that never settle
+
+def test_steady_ramp_fails():
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, 1e-3 * TIME / TIME[-1])
+
+
+def test_undamped_ringing_fails():
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, 1e-3 * (1 + 0.2 * np.sin(2 * math.pi * TIME / 0.7e-6)))
+
+
+def test_record_ending_while_still_charging_fails():
+    # cut at 2 tau the exponential looks settled at 1.72 tau, in the last third of the record
+    short = TIME <= 2e-6
+    with pytest.raises(MeasurementError, match="too short"):
+        settle_time(TIME[short], charging()[short])
+
+
+def test_step_inside_the_final_window_fails():
+    with pytest.raises(MeasurementError):
+        settle_time(TIME, np.where(TIME >= 39.95e-6, 2e-3, 1e-3))
+
+
+def test_current_ending_at_zero_fails():
+    with pytest.raises(MeasurementError, match="zero"):
+        settle_time(TIME, 1e-3 * np.exp(-TIME / TAU) * (TIME < 30e-6))
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasurementError, match="too short"):
+        settle_time(TIME[:5], charging()[:5])
+
+
+def test_one_unsettled_column_fails_the_file(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": 1e-3 * TIME / TIME[-1]})
+    with pytest.raises(MeasurementError, match="i_copy"):
+        measure_startup(str(tmp_path))
+
+
+# bad files
+
+def test_missing_startup_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="startup.dat is missing"):
+        measure_startup(str(tmp_path))
+
+
+@pytest.mark.parametrize("names", [["time", "vlna#branch"], ["frequency", "i_lna"]])
+def test_unusable_column_names_fail(tmp_path, names):
+    write_startup(tmp_path, {"i_lna": charging()})
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = " " + "".join(f"{name:<16}" for name in names)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        measure_startup(str(tmp_path))
+
+
+def test_garbled_startup_file_fails(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": charging()})
+    path = tmp_path / "startup.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].rsplit(maxsplit=1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="line 101"):
+        measure_startup(str(tmp_path))
