@@ -2,7 +2,10 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python
+PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_core cgm_bias bias_mirror env_detector test_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -10,6 +13,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists logic python test signoff contour-check clean
 
 all: netlists logic python
+
+# benches' post scripts call python3, which must be the project's environment
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 netlists: $(NETLISTS)
 
@@ -24,14 +30,19 @@ build/xschem/%.spice: xschem/%.sch
 
 logic: build/logic/mode_logic.spice
 
-build/logic/mode_logic.spice: rtl/mode_logic.sv logic/synth.tcl logic/to_spice.py
+build/logic/mode_logic.spice: rtl/mode_logic.sv logic/synth.tcl logic/to_spice.py | $(VENV)/installed
 	@mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
 	$(PYTHON) logic/to_spice.py --library $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 		build/logic/mode_logic.synth.v $@
 
-python:
-	$(PYTHON) -m pip install -q -e .
+python: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps -e .
+	touch $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -43,7 +54,7 @@ clean:
 	rm -rf build
 
 # contour method's least-current point in ngspice, printed beside the script's prediction
-contour-check:
+contour-check: python
 	@mkdir -p build/contour
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/contour/.spiceinit
 	$(PYTHON) design/contour.py --plot none | tail -n 12

@@ -9,6 +9,8 @@ vsupply vdd 0 {vdd}
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cblock1 port1 board 10n
 xboard board rf_in board_input
+* DC return for the blocked input, which the RF source gives in the other testbenches
+rbleed board 0 10meg
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 cblock2 port2 rf_out 10n
 xdut vdd 0 rf_in rf_out test_mode test_sel test_pin gps_l1_lna
