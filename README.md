@@ -57,7 +57,7 @@ make test      # builds the netlists, the logic and the Python package, then run
 make signoff   # builds, then signoff run signoff/gps_l1_lna.toml
 ```
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone on this 8-core machine was 67 s, of which the tests took 10 s and the sign-off simulations 28 s.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone on this 8-core machine was 67 s and 77 s in two runs, of which the tests took 10 to 12 s and the sign-off simulations about 28 s.
 
 While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice.
 
