@@ -5,7 +5,6 @@ PDK ?= sky130A
 HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
-PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_core cgm_bias bias_mirror env_detector test_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -40,8 +39,7 @@ python: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(HOST_PYTHON) -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
-	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps -e .
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
 test: all
