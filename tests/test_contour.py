@@ -24,8 +24,9 @@ def synthetic_characterisation(rows=81, broken=None, thermal=0.02585):
     gm = np.gradient(current, vgs)
     kt = contour.BOLTZMANN * 300.15
     lines = [
-        "f0 = 1575.42e6", "temp = 27", "vds = 0.6", "w_finger = 2e-6", "l = 0.15e-6",
-        "toxe = 4.148e-09", "cox = 0.00832481", "r_unit = 1199.12",
+        "f0 = 1575.42e6", "temp = 27", "vds = 0.6", "width = 2e-6", "l = 0.15e-6",
+        "toxe = 4.148e-09", "cox = 0.00832481", "r_unit = 1199.12", "r_feed = 20862.2",
+        "mim_10 = 2.06045e-13", "mim_40 = 3.22402e-12",
         "columns = " + " ".join(contour.COLUMNS),
     ]
     for index, gate in enumerate(vgs):
@@ -50,9 +51,12 @@ def synthetic_characterisation(rows=81, broken=None, thermal=0.02585):
 # noise optimisation
 
 def test_power_constrained_width():
+    # the default Q is that of equation 8-123 with the textbook's values (3.93), not 4.5
     width = contour.power_constrained_width(OMEGA, 0.15e-6, 8.325e-3, RS)
-    assert width == pytest.approx(1 / (3 * OMEGA * 0.15e-6 * 8.325e-3 * RS), rel=1e-12)
-    assert width == pytest.approx(539e-6, rel=0.01)
+    assert width == pytest.approx(3 / (2 * OMEGA * 0.15e-6 * 8.325e-3 * RS * 3.933), rel=1e-3)
+    assert width == pytest.approx(617e-6, rel=0.01)
+    four_and_a_half = contour.power_constrained_width(OMEGA, 0.15e-6, 8.325e-3, RS, 4.5)
+    assert four_and_a_half == pytest.approx(1 / (3 * OMEGA * 0.15e-6 * 8.325e-3 * RS), rel=1e-12)
 
 
 def test_noise_q_textbook_values():
@@ -155,6 +159,160 @@ def test_no_match_beyond_rs_max():
 def test_rs_max_by_hand():
     limit = contour.rs_max(1e9, 1e-12, 0.5e-12, 1.0)
     assert limit == pytest.approx(1 / (2 * 1e9 * 0.5e-12 * 1.5), rel=1e-12)
+
+
+def test_match_at_the_board_counts_lg_loss():
+    # the board sees RS: Re Z_pad + omega Lg / Q = RS, with omega Lg = -Im Z_pad
+    gm, cgs, pad, q_lg = 55e-3, 0.55e-12, 200e-15, 30.0
+
+    def z_pad(ls):
+        return contour.pad_impedance(OMEGA, contour.gate_impedance(OMEGA, gm, cgs, 1.0, ls), pad)
+
+    ls, lg = contour.solve_match(RS, OMEGA, z_pad, q_lg)
+    z = z_pad(ls)
+    assert -z.imag / OMEGA == pytest.approx(lg, rel=1e-9)
+    assert z.real + OMEGA * lg / q_lg == pytest.approx(RS, rel=1e-6)
+    assert z.real == pytest.approx(RS - OMEGA * lg / q_lg, rel=1e-6)
+
+
+def test_partial_match_takes_the_peak_of_the_real_part():
+    gm, cgs, pad = 55e-3, 0.55e-12, 0.6e-12
+
+    def z_pad(ls):
+        return contour.pad_impedance(OMEGA, contour.gate_impedance(OMEGA, gm, cgs, 1.0, ls), pad)
+
+    strict = contour.solve_match(RS, OMEGA, z_pad)
+    assert not np.isfinite(strict[0])
+    ls, lg = contour.solve_match(RS, OMEGA, z_pad, strict=False)
+    peak = z_pad(ls).real
+    assert peak < RS
+    assert z_pad(0.97 * ls).real < peak and z_pad(1.03 * ls).real < peak
+    assert lg == pytest.approx(-z_pad(ls).imag / OMEGA, rel=1e-9)
+
+
+def test_gate_impedance_against_a_nodal_solution():
+    # gate and source nodes with Cgs, gm, gmb, gds to ground, Csb and a lossy Ls
+    gm, gmb, gds, cgs, csb, ls, q_ls = 30e-3, 5e-3, 1.5e-3, 0.22e-12, 0.17e-12, 4.5e-9, 8.0
+    jw = 1j * OMEGA
+    y = np.zeros((2, 2), dtype=complex)
+    contour.stamp(y, 0, 1, jw * cgs)
+    contour.stamp(y, 1, None, jw * csb + contour.inductor(OMEGA, OMEGA, ls, q_ls))
+    contour.stamp_vccs(y, None, 1, 0, 1, gm)
+    contour.stamp_vccs(y, None, 1, None, 1, gmb)
+    contour.stamp_vccs(y, None, 1, None, 1, gds)
+    nodal = np.linalg.solve(y, [1, 0])[0]
+    book = contour.gate_impedance(OMEGA, gm, cgs, 1.0, ls, 0.0, q_ls, csb, gmb + gds)
+    assert book == pytest.approx(nodal, rel=1e-9)
+    # the series loss of Ls turns into a reactance of -omega_T r as well as a resistance
+    lossless = contour.gate_impedance(OMEGA, gm, cgs, 1.0, ls)
+    lossy = contour.gate_impedance(OMEGA, gm, cgs, 1.0, ls, q_ls=q_ls)
+    loss = OMEGA * ls / q_ls
+    assert (lossy - lossless).real == pytest.approx(loss, rel=1e-9)
+    assert (lossy - lossless).imag == pytest.approx(-gm / cgs / OMEGA * loss, rel=1e-9)
+
+
+def test_core_impedance_by_hand():
+    z_device = 400 - 300j
+    z = contour.core_impedance(OMEGA, z_device, 0.1e-12, 1.0, 20e-15, 40e3, 3e-12, 245e-15)
+    jw = 1j * OMEGA
+    step = 1.0 + 1 / (1 / z_device + jw * 0.1e-12)
+    step = 1 / (1 / step + jw * 20e-15 + 1 / 40e3) + 1 / (jw * 3e-12)
+    assert z == pytest.approx(1 / (1 / step + jw * 245e-15), rel=1e-12)
+    assert contour.core_impedance(OMEGA, z_device, 0.0, 0.0, 0.0, np.inf, np.inf, 0.0) == pytest.approx(z_device)
+
+
+def test_source_chain_of_a_lossless_network():
+    spec = contour.Spec(q_lg=np.inf, rb=np.inf, c_block=3e-12)
+    chain = contour.source_chain(spec, OMEGA, 15e-9, 0.0, 0.1e-12)
+    for name in ("available_pad", "available_gate", "available_g1"):
+        assert chain[name] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_source_chain_loss_of_lg():
+    # behind Lg alone the available gain is RS / (RS + r)
+    spec = contour.Spec(q_lg=30.0, rb=np.inf, c_pad=0.0, c_bottom=0.0)
+    lg = 18e-9
+    chain = contour.source_chain(spec, OMEGA, lg, 0.0, 0.0)
+    assert chain["available_pad"] == pytest.approx(RS / (RS + OMEGA * lg / 30), rel=1e-9)
+
+
+def test_gate_resistance_by_hand():
+    spec = contour.Spec()
+    finger = 48.2 * 2 / (12 * 0.15) + 152 / 2
+    assert contour.gate_resistance(spec, 300e-6, 0.15e-6) == pytest.approx(finger / 150, rel=1e-9)
+    assert contour.gate_resistance(spec, 512e-6, 0.15e-6) == pytest.approx(0.506, abs=0.005)
+
+
+def test_output_q_bound_costs_the_stated_gain():
+    spec = contour.Spec()
+    q = spec.q_out_max
+    assert q == pytest.approx(2.173, abs=0.002)
+    assert 10 * math.log10(1 + (2 * q * spec.mim_shift) ** 2) == pytest.approx(spec.mim_gain_cost_db, rel=1e-9)
+    # a parallel tank of that Q at its old centre, its whole capacitance 11.5 % high
+    admittance = 1 + 1j * q * (1.115 - 1)
+    assert 20 * math.log10(abs(admittance)) == pytest.approx(0.25, abs=0.02)
+
+
+# nodal model
+
+def bare_parts(**changes):
+    """A core with every device conductance and capacitance at zero."""
+    zero = {name: 0.0 for name in contour.DEVICE}
+    parts = {"one": dict(zero), "two": dict(zero), "r_gate": 1.0, "l_load": 9.9e-9, "temperature": 300.15,
+             "ls": 4e-9, "lg": 18e-9, "rl": 300.0, "c_tune": 0.7e-12}
+    parts.update(changes)
+    return parts
+
+
+def test_nodal_input_matches_the_chain():
+    spec = contour.Spec(c_block=2.9e-12, rb=41.7e3, c_decouple=6.7e-12, r_cascode_bias=20e3)
+    one = {name: 0.0 for name in contour.DEVICE}
+    one.update(cgs=0.22e-12, cgb=0.07e-12, csb=0.17e-12)
+    parts = bare_parts(one=one)
+    nodal = contour.analyse(spec, parts)["z_pad"]
+    device = contour.gate_impedance(OMEGA, 0.0, one["cgs"], 1.0, parts["ls"], q_ls=spec.q_ls, csb=one["csb"])
+    chain = contour.core_impedance(OMEGA, device, one["cgb"], parts["r_gate"], spec.c_gate, spec.rb,
+                                   spec.c_block, spec.c_pad + spec.c_bottom)
+    assert nodal == pytest.approx(chain, rel=1e-9)
+
+
+def test_nodal_cascode_passes_the_current_with_the_right_sign():
+    # ideal cascode gate, M2 of gm only: rf_out follows M1's drain current through RL
+    spec = contour.Spec(c_block=2.9e-12, rb=41.7e3, c_decouple=1.0, r_cascode_bias=20e3, q_load=1e9)
+    one = {name: 0.0 for name in contour.DEVICE}
+    one.update(gm=30e-3, cgs=0.22e-12)
+    two = {name: 0.0 for name in contour.DEVICE}
+    two.update(gm=40e-3)
+    parts = bare_parts(one=one, two=two, rl=300.0)
+    y, _ = contour.network(spec, parts)
+    y[0, 0] += 1 / RS
+    v = np.linalg.solve(y, np.eye(len(contour.NODES))[0] / RS)
+    g1, source, middle, out = 3, 4, 5, 7
+    drain_current = one["gm"] * (v[g1] - v[source])
+    load = 1 / (1 / 300.0 + contour.inductor(OMEGA, OMEGA, 9.9e-9, 1e9)
+                + 1j * OMEGA * (0.7e-12 + spec.c_mixer + spec.c_detector + spec.c_out_wiring))
+    division = two["gm"] / (two["gm"] + 1j * OMEGA * spec.c_mid)
+    assert v[out] == pytest.approx(-drain_current * division * load, rel=1e-6)
+    assert v[middle] == pytest.approx(-drain_current / (two["gm"] + 1j * OMEGA * spec.c_mid), rel=1e-6)
+
+
+def test_formula_agrees_with_the_nodal_model(tmp_path):
+    process = contour.Process(*contour.parse_characterisation(synthetic_characterisation()))
+    spec = contour.product_spec(process)
+    ids, vov = np.meshgrid(np.linspace(1e-3, 6e-3, 11), np.linspace(-0.05, 0.2, 11))
+    plane = contour.evaluate(process, ids, vov, spec)
+    points = np.argwhere(np.isfinite(plane["rl"]) & np.isfinite(plane["ls"]))
+    assert len(points) >= 10
+    for row, column in points[:: max(1, len(points) // 12)]:
+        point = contour.scalar(contour.evaluate(process, np.array(ids[row, column]), None, spec,
+                                                width=float(plane["w"][row, column])))
+        parts = {"one": point["one"], "two": point["two"], "r_gate": point["r_gate"],
+                 "l_load": point["l_load"], "temperature": process.temperature, "ls": point["ls"],
+                 "lg": point["lg"], "rl": point["rl"], "c_tune": point["c_tune"]}
+        nodal = contour.analyse(spec, parts)
+        assert nodal["gain"] == pytest.approx(spec.gain_db, abs=0.02)
+        assert nodal["z_board"].real == pytest.approx(point["z_board"].real, abs=1.0)
+        assert abs(nodal["z_board"].imag) < 2.0
 
 
 # load and gain
@@ -260,8 +418,48 @@ def test_script_designs_from_a_parameter_file(tmp_path, capsys):
     assert 0 < figure.stat().st_size < 150_000
 
 
-def test_characterisation_deck():
-    process = contour.Process(*contour.parse_characterisation(contour.run_characterisation()))
+@pytest.fixture(scope="module")
+def characterised():
+    return contour.Process(*contour.parse_characterisation(contour.run_characterisation()))
+
+
+def test_characterisation_deck(characterised):
+    process = characterised
     assert process.cox == pytest.approx(8.3e-3, rel=0.02)
     assert 1000 < process.r_unit < 1400
+    assert 18e3 < process.r_feed < 24e3
+    assert process.mim_area == pytest.approx(2e-15, rel=0.02)
     assert 0.3 < process.gamma(0.1) / process.alpha(0.1) < 3
+
+    # per um of gate near threshold; the junctions are a finger's share of shared diffusions
+    per_um = {name: process.at(name, 0.005) * 1e9 for name in ("cgs", "cgd", "cgb", "csb", "cdb")}
+    assert per_um["cgs"] == pytest.approx(0.711, abs=0.01)
+    assert per_um["cgd"] == pytest.approx(0.246, abs=0.01)
+    assert per_um["cgb"] == pytest.approx(0.221, abs=0.01)
+    assert 0.45 < per_um["csb"] < 0.65
+    assert 0.25 < per_um["cdb"] < 0.40
+
+
+def test_design_on_the_characterisation(characterised, tmp_path):
+    process = characterised
+    spec = contour.product_spec(process)
+    _, point, result = contour.design(process, spec)
+    parts, nodal = result["parts"], result["nodal"]
+
+    assert 1.0e-3 < point["ids"] <= 3.0e-3
+    assert point["w"] / spec.finger == round(point["w"] / spec.finger)
+    assert point["w_c"] == pytest.approx(0.57 * point["w"], abs=spec.finger)
+    assert parts["lg"] <= 20e-9 and parts["l_load"] <= 10e-9
+    assert nodal["gain"] == pytest.approx(spec.gain_db, abs=0.1)
+    assert result["gain_formula"] == pytest.approx(nodal["gain"], abs=0.05)
+    assert result["gain_at_formula"] == pytest.approx(spec.gain_db, abs=0.05)
+    assert point["nf"] <= 2.5 and point["iip3"] >= -11
+    assert result["q_out"] <= spec.q_out_max
+    assert nodal["s11"] <= -20 and result["s11_band"] <= -15
+    assert 1 / (spec.omega * spec.c_decouple) <= 15.0
+
+    path = tmp_path / "point.spice"
+    contour.write_point(str(path), process, spec, point, result)
+    text = path.read_text()
+    assert f".param nf1 = {round(point['w'] / spec.finger)}" in text
+    assert text.count("sky130_fd_pr__res_high_po w=1.41 l=4") == result["units"]
