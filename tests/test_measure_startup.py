@@ -3,11 +3,18 @@ import math
 import numpy as np
 import pytest
 
-from gpslna.startup import final_value, measure_startup, settle_time
+from gpslna.startup import final_value, measure_startup, parse_bands, settle_time
 from gpslna.tables import MeasurementError
 
 TIME = np.linspace(0, 40e-6, 4001)
 TAU = 1e-6
+END_US = 40.0
+
+BANDS = {"i_lna": (1e-3, 8e-3), "i_copy": (-100e-6, -10e-6), "i_det": (1e-3, 8e-3)}
+
+
+def bands(*names):
+    return {name: BANDS[name] for name in names}
 
 
 def charging(tau=TAU, delay=0.0, final=4e-3):
@@ -68,22 +75,134 @@ def test_final_value_takes_at_least_five_samples():
 
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_later_settling_column_sets_the_figure(tmp_path, slow_first):
-    slow, fast = charging(tau=2 * TAU), charging(tau=TAU, final=-50e-6)
+    bands = {"i_lna": (1e-3, 8e-3), "i_copy": (1e-3, 8e-3)}
+    slow, fast = charging(tau=2 * TAU), charging(tau=TAU)
     columns = {"i_lna": slow, "i_copy": fast} if slow_first else {"i_lna": fast, "i_copy": slow}
     write_startup(tmp_path, columns)
-    figures = measure_startup(str(tmp_path))
+    figures = measure_startup(str(tmp_path), bands)
     slow_us, fast_us = 2 * math.log(20), math.log(20)
     assert figures["settle_us"] == pytest.approx(slow_us, abs=1e-3)
     assert figures["settle_i_lna_us"] == pytest.approx(slow_us if slow_first else fast_us, abs=1e-3)
     assert figures["settle_i_copy_us"] == pytest.approx(fast_us if slow_first else slow_us, abs=1e-3)
-    assert list(figures) == ["settle_us", "settle_i_lna_us", "settle_i_copy_us"]
+    assert list(figures) == ["settle_us", "settle_i_lna_us", "in_band_i_lna", "final_i_lna_ua",
+                             "settle_i_copy_us", "in_band_i_copy", "final_i_copy_ua"]
 
 
 def test_third_column_is_measured_alike(tmp_path):
-    write_startup(tmp_path, {"i_lna": charging(), "i_copy": charging(), "i_det": charging(delay=10e-6)})
-    figures = measure_startup(str(tmp_path))
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": charging(final=-50e-6), "i_det": charging(delay=10e-6)})
+    figures = measure_startup(str(tmp_path), bands("i_lna", "i_copy", "i_det"))
     assert figures["settle_i_det_us"] == pytest.approx(10 + math.log(20), abs=1e-3)
     assert figures["settle_us"] == figures["settle_i_det_us"]
+
+
+# expected bands
+
+def test_settled_record_inside_its_bands_keeps_its_settle_times(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging(delay=5e-6), "i_copy": charging(final=-50e-6)})
+    figures = measure_startup(str(tmp_path), bands("i_lna", "i_copy"))
+    assert figures["settle_us"] == pytest.approx(5 + math.log(20), abs=1e-3)
+    assert figures["settle_i_copy_us"] == pytest.approx(math.log(20), abs=1e-3)
+    assert figures["in_band_i_lna"] == 1 and figures["in_band_i_copy"] == 1
+    assert figures["final_i_lna_ua"] == pytest.approx(4000, rel=1e-6)
+    assert figures["final_i_copy_ua"] == pytest.approx(-50, rel=1e-6)
+
+
+@pytest.mark.parametrize("dead_first", [True, False])
+def test_dead_bias_reads_the_record_end(tmp_path, dead_first):
+    # settled, but at 1 nA: the figure must miss the row, not read the time it went flat
+    dead, live = charging(final=1e-9), charging(final=4e-3)
+    columns = {"i_lna": dead, "i_det": live} if dead_first else {"i_lna": live, "i_det": dead}
+    write_startup(tmp_path, columns)
+    figures = measure_startup(str(tmp_path), bands("i_lna", "i_det"))
+    dead_name, live_name = ("i_lna", "i_det") if dead_first else ("i_det", "i_lna")
+    assert figures["settle_us"] == pytest.approx(END_US)
+    assert figures[f"settle_{dead_name}_us"] == pytest.approx(END_US)
+    assert figures[f"in_band_{dead_name}"] == 0
+    assert figures[f"final_{dead_name}_ua"] == pytest.approx(1e-3, rel=1e-6)
+    assert figures[f"settle_{live_name}_us"] == pytest.approx(math.log(20), abs=1e-3)
+    assert figures[f"in_band_{live_name}"] == 1
+
+
+def test_dead_bias_at_zero_reads_the_record_end(tmp_path):
+    write_startup(tmp_path, {"i_lna": np.zeros(TIME.size)})
+    figures = measure_startup(str(tmp_path), {"i_lna": (1e-3, 8e-3)})
+    assert figures["settle_us"] == pytest.approx(END_US)
+    assert figures["in_band_i_lna"] == 0
+
+
+@pytest.mark.parametrize("stuck_first", [True, False])
+def test_stuck_bias_reads_the_record_end(tmp_path, stuck_first):
+    # ten times the top of its band, settled early
+    stuck, live = charging(final=80e-3), charging(final=4e-3, delay=5e-6)
+    columns = {"i_lna": stuck, "i_det": live} if stuck_first else {"i_lna": live, "i_det": stuck}
+    write_startup(tmp_path, columns)
+    figures = measure_startup(str(tmp_path), bands("i_lna", "i_det"))
+    stuck_name, live_name = ("i_lna", "i_det") if stuck_first else ("i_det", "i_lna")
+    assert figures["settle_us"] == pytest.approx(END_US)
+    assert figures[f"settle_{stuck_name}_us"] == pytest.approx(END_US)
+    assert figures[f"in_band_{stuck_name}"] == 0
+    assert figures[f"settle_{live_name}_us"] == pytest.approx(5 + math.log(20), abs=1e-3)
+    assert figures[f"in_band_{live_name}"] == 1
+
+
+@pytest.mark.parametrize("final, inside", [
+    (4e-3, True), (3.01e-3, True), (4.99e-3, True),
+    (2.99e-3, False), (5.01e-3, False),
+    (2e-3, False), (8e-3, False), (-4e-3, False),
+])
+def test_band_edges(tmp_path, final, inside):
+    write_startup(tmp_path, {"i_lna": charging(final=final)})
+    figures = measure_startup(str(tmp_path), {"i_lna": (3e-3, 5e-3)})
+    assert figures["in_band_i_lna"] == int(inside)
+    expected = math.log(20) if inside else END_US
+    assert figures["settle_us"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_negative_band_takes_a_negative_current(tmp_path):
+    write_startup(tmp_path, {"i_copy": charging(final=-20e-6)})
+    assert measure_startup(str(tmp_path), {"i_copy": (-30e-6, -10e-6)})["in_band_i_copy"] == 1
+    assert measure_startup(str(tmp_path), {"i_copy": (10e-6, 30e-6)})["in_band_i_copy"] == 0
+
+
+def test_column_without_a_band_fails(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": charging()})
+    with pytest.raises(MeasurementError, match="i_copy has no expected band"):
+        measure_startup(str(tmp_path), {"i_lna": (1e-3, 8e-3)})
+
+
+def test_no_bands_fail(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging()})
+    with pytest.raises(MeasurementError, match="no expected band"):
+        measure_startup(str(tmp_path), {})
+
+
+def test_band_without_a_column_fails(tmp_path):
+    write_startup(tmp_path, {"i_lna": charging()})
+    with pytest.raises(MeasurementError, match="i_copy names no column"):
+        measure_startup(str(tmp_path), {"i_lna": (1e-3, 8e-3), "i_copy": (1e-6, 8e-6)})
+
+
+# band text
+
+def test_bands_parse():
+    assert parse_bands(["i_lna=2.3e-3:8e-3", "i_copy=-24e-6:-8e-6"]) == {
+        "i_lna": (2.3e-3, 8e-3), "i_copy": (-24e-6, -8e-6)}
+    assert parse_bands([]) == {}
+
+
+@pytest.mark.parametrize("text", [
+    "i_lna", "i_lna=", "i_lna=3e-3", "i_lna=3e-3:", "=3e-3:5e-3", "i-lna=3e-3:5e-3", "i_lna=3m:5m",
+    "i_lna=3e-3:5e-3:7e-3", "i_lna=5e-3:3e-3", "i_lna=3e-3:3e-3", "i_lna=0:5e-3", "i_lna=-3e-3:5e-3",
+    "i_lna=nan:5e-3", "i_lna=3e-3:inf",
+])
+def test_bad_band_text_fails(text):
+    with pytest.raises(MeasurementError):
+        parse_bands([text])
+
+
+def test_band_given_twice_fails():
+    with pytest.raises(MeasurementError, match="twice"):
+        parse_bands(["i_lna=3e-3:5e-3", "i_lna=2e-3:6e-3"])
 
 
 # currents that never settle
@@ -121,16 +240,16 @@ def test_short_record_fails():
 
 
 def test_one_unsettled_column_fails_the_file(tmp_path):
-    write_startup(tmp_path, {"i_lna": charging(), "i_copy": 1e-3 * TIME / TIME[-1]})
+    write_startup(tmp_path, {"i_lna": charging(), "i_copy": -50e-6 * TIME / TIME[-1]})
     with pytest.raises(MeasurementError, match="i_copy"):
-        measure_startup(str(tmp_path))
+        measure_startup(str(tmp_path), bands("i_lna", "i_copy"))
 
 
 # bad files
 
 def test_missing_startup_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="startup.dat is missing"):
-        measure_startup(str(tmp_path))
+        measure_startup(str(tmp_path), bands("i_lna", "i_copy"))
 
 
 @pytest.mark.parametrize("names", [["time", "vlna#branch"], ["frequency", "i_lna"]])
@@ -141,7 +260,7 @@ def test_unusable_column_names_fail(tmp_path, names):
     lines[0] = " " + "".join(f"{name:<16}" for name in names)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        measure_startup(str(tmp_path))
+        measure_startup(str(tmp_path), bands("i_lna", "i_copy"))
 
 
 def test_garbled_startup_file_fails(tmp_path):
@@ -151,4 +270,4 @@ def test_garbled_startup_file_fails(tmp_path):
     lines[100] = lines[100].rsplit(maxsplit=1)[0]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="line 101"):
-        measure_startup(str(tmp_path))
+        measure_startup(str(tmp_path), bands("i_lna", "i_copy"))

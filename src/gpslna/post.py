@@ -15,9 +15,6 @@ def _measurement(kind):
     if kind == "sparam":
         from .sparam import measure_sparam
         return measure_sparam
-    if kind == "startup":
-        from .startup import measure_startup
-        return measure_startup
     from .top import measure_top
     return measure_top
 
@@ -25,6 +22,8 @@ def _measurement(kind):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gpslna.post", description=__doc__)
     parser.add_argument("kind", choices=["noise", "sparam", "startup", "top"])
+    parser.add_argument("--band", action="append", default=[], metavar="NAME=LEAST:GREATEST",
+                        help="expected final value of a start-up current, in amperes")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -33,7 +32,13 @@ def main(argv=None):
         return 1
 
     try:
-        figures = _measurement(arguments.kind)(folder)
+        if arguments.kind == "startup":
+            from .startup import measure_startup, parse_bands
+            figures = measure_startup(folder, parse_bands(arguments.band))
+        elif arguments.band:
+            raise MeasurementError("--band applies to the startup bench only")
+        else:
+            figures = _measurement(arguments.kind)(folder)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is {value}, not a finite number")
@@ -42,7 +47,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
+        print(f"{name} = {value!r}" if isinstance(value, int) else f"{name} = {float(value)!r}")
     return 0
 
 

@@ -1,5 +1,13 @@
-"""Settling time of the supply-ramp currents."""
+"""Settling time of the supply-ramp currents, each judged against its expected band.
 
+Every current column of startup.dat needs a band, the least and greatest final value at which
+its circuit has reached its operating point. A current whose final value lies outside its band
+has not started (or is stuck) within the record, so we report its settle time as the record's
+end and print in_band_NAME = 0. The bench records at least 30 us, so such a column misses the
+20 us row by its figure. A column with no band, or a band with no column, is an error.
+"""
+
+import math
 import os
 import re
 
@@ -57,18 +65,65 @@ def settle_time(time, current, tolerance=SETTLE_TOLERANCE):
     return float(settled)
 
 
-def measure_startup(folder):
+def parse_bands(texts):
+    """Bands given as NAME=LEAST:GREATEST in amperes, both of one sign, as a dict of (least, greatest)."""
+    bands = {}
+    for text in texts:
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)=([^:]+):([^:]+)", text.strip())
+        if not match:
+            raise MeasurementError(f"band '{text}' is not NAME=LEAST:GREATEST")
+        name = match[1]
+        try:
+            least, greatest = float(match[2]), float(match[3])
+        except ValueError:
+            raise MeasurementError(f"band '{text}' has an edge that is not a number") from None
+        if not (math.isfinite(least) and math.isfinite(greatest)):
+            raise MeasurementError(f"band '{text}' has an edge that is not finite")
+        if not least < greatest:
+            raise MeasurementError(f"band '{text}' has its least value at or above its greatest")
+
+        # a band that reaches zero would let a dead bias through
+        if least <= 0 <= greatest:
+            raise MeasurementError(f"band '{text}' reaches zero, so it cannot tell a dead current")
+        if name in bands:
+            raise MeasurementError(f"band for {name} is given twice")
+        bands[name] = (least, greatest)
+    return bands
+
+
+def measure_startup(folder, bands):
     path = os.path.join(folder, "startup.dat")
     names, data = read_table(path)
     if names[0] != "time":
         raise MeasurementError(f"startup.dat starts with column {names[0]}, expected time")
-
-    figures = {}
-    for index, name in enumerate(names[1:], 1):
+    columns = names[1:]
+    for name in columns:
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
             raise MeasurementError(f"startup.dat column {name} is not a plain name for a figure")
+
+    # every column judged, every band used
+    unbanded = [name for name in columns if name not in bands]
+    if unbanded:
+        raise MeasurementError(f"startup.dat column {', '.join(unbanded)} has no expected band")
+    unused = [name for name in bands if name not in columns]
+    if unused:
+        raise MeasurementError(f"band for {', '.join(unused)} names no column of startup.dat")
+
+    time = data[:, 0]
+    settled, flags, finals = {}, {}, {}
+    for index, name in enumerate(columns, 1):
+        least, greatest = bands[name]
         try:
-            figures[f"settle_{name}_us"] = 1e6 * settle_time(data[:, 0], data[:, index])
+            final = final_value(time, data[:, index])
+            inside = least <= final <= greatest
+            settled[name] = settle_time(time, data[:, index]) if inside else float(time[-1])
         except MeasurementError as error:
             raise MeasurementError(f"startup.dat column {name}: {error}") from None
-    return {"settle_us": max(figures.values()), **figures}
+        flags[name], finals[name] = int(inside), final
+
+    figures = {"settle_us": 1e6 * max(settled.values())}
+    for name in columns:
+        figures[f"settle_{name}_us"] = 1e6 * settled[name]
+        figures[f"in_band_{name}"] = flags[name]
+        figures[f"final_{name}_ua"] = 1e6 * finals[name]
+    return figures
