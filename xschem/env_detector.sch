@@ -13,7 +13,7 @@ C {ipin.sym} -400 0 0 0 {name=p6 lab=nsink}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gate}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
-T {W 6 L 6: 76 fF against 14 fF at the gate, so 0.85 of the swing reaches it. Bottom plate on in} 20 40 0 0 0.2 0.2 {}
+T {W 6 L 6: 76 fF, so 0.92 of the swing reaches the gate as drawn. Bottom plate on in} 20 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=vgb}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=bias1}
@@ -77,13 +77,3 @@ C {lab_pin.sym} 980 300 0 0 {name=l34 lab=nsink}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vss}
 T {4 separate copies of the nsink diode (W 1 L 2, 2.5 uA): 10 uA} 530 420 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=C3 value=10f}
-C {lab_pin.sym} 0 570 0 0 {name=l37 lab=gate}
-C {lab_pin.sym} 0 630 0 0 {name=l38 lab=vss}
-C {capa.sym} 150 600 0 0 {name=C4 value=5f}
-C {lab_pin.sym} 150 570 0 0 {name=l39 lab=in}
-C {lab_pin.sym} 150 630 0 0 {name=l40 lab=vss}
-C {capa.sym} 300 600 0 0 {name=C5 value=10f}
-C {lab_pin.sym} 300 570 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 300 630 0 0 {name=l42 lab=vss}
-T {Estimated wire loads} 0 650 0 0 0.2 0.2 {}
