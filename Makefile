@@ -1,6 +1,9 @@
 # Loch-Heron GPS L1 LNA macro
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+export PDK_ROOT
 PDK ?= sky130A
 HOST_PYTHON ?= python3
 VENV := build/venv
@@ -9,9 +12,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := lna_core cgm_bias bias_mirror env_detector test_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic python test signoff contour-check clean
+.PHONY: all netlists logic python test signoff contour-check contour-figure clean
 
-all: netlists logic python
+all: netlists logic python layout
 
 # benches' post scripts call python3, which must be the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -26,6 +29,25 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 	grep -q '^\.subckt $* ' $@
+
+# drawn blocks: one Magic script each, run in build/layout with the kit's device generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+.PHONY: layout layout-figures
+
+layout: build/layout/env_detector.gds
+
+# Magic goes on to its prompt after a script error, so stdin is closed and the GDS must be new
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
+
+layout-figures: doc/figures/env_detector_layout.png
+
+doc/figures/%_layout.png: build/layout/%.gds layout/figure.py
+	klayout -zz -r layout/figure.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYOUT_LYP)
 
 logic: build/logic/mode_logic.spice
 
@@ -45,8 +67,14 @@ $(VENV)/installed: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ (the locked limits file is included, not run)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/gps_l1_lna.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -55,5 +83,10 @@ clean:
 contour-check: python
 	@mkdir -p build/contour
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/contour/.spiceinit
-	$(PYTHON) design/contour.py --plot none | tail -n 12
-	cd build/contour && ngspice -b $(abspath design/contour_check.sp) | grep -E '^(i_ma|gain_db|s11_worst_db|nf_db) '
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --plot none --point build/contour/point.spice
+	cd build/contour && PDK_ROOT=$(PDK_ROOT) ngspice -b $(abspath design/contour_check.sp) > check.log 2>&1; \
+		status=$$?; grep -E '^(ngspice|script|difference|contour-check):' check.log; exit $$status
+
+# the contour figure, drawn from the script's equations on the characterisation
+contour-figure: python
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --plot doc/figures/contour.png > /dev/null

@@ -4,12 +4,12 @@
 
 * bias
 xbias vdd vss pbias cgm_bias
-xmirror vdd vss pbias vgate vgb nsink icopy bias_mirror
+xmirror vdd vss pbias vgate vcas vgb nsink icopy bias_mirror
 
 * amplifier
-xcore vdd vss rf_in rf_out src vgate lna_core
-xls src vss lumped_inductor l=1.2n q=8
-xlload vdd rf_out lumped_inductor l=27n q=8
+xcore vdd vss rf_in rf_out src vgate vcas lna_core
+xls src vss lumped_inductor l=4.41n q=8
+xlload vdd rf_out lumped_inductor l=9.9n q=8
 
 * test path
 xdet vdd vss rf_out det_out vgb nsink env_detector

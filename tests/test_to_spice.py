@@ -10,7 +10,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 SCRIPT = os.path.join(ROOT, "logic", "to_spice.py")
 SYNTH = os.path.join(ROOT, "build", "logic", "mode_logic.synth.v")
 NETLIST = os.path.join(ROOT, "build", "logic", "mode_logic.spice")
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+LIBRARY = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd",
                        "spice", "sky130_fd_sc_hd.spice")
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
