@@ -14,7 +14,7 @@ C {opin.sym} -400 -210 0 0 {name=p6 lab=vgb}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=nsink}
 C {opin.sym} -400 -150 0 0 {name=p8 lab=icopy}
 T {M1 replica feed} -60 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MR[32:0] W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MR[35:0] W=16 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,9 +22,9 @@ C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -320 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -290 0 1 {name=l3 lab=vrep}
 C {lab_pin.sym} 20 -320 0 1 {name=l4 lab=vdd}
-T {33 separate units, 193 uA: 12 fingers at M1's density plus the drop across Ls's loss, one mismatch draw each, common centroid in layout} 80 -330 0 0 0.2 0.2 {}
+T {36 separate double units (two of the W 8 nf 2 unit), 420 uA: the replica at M1's density plus the drop across Ls's loss, common centroid in layout} 80 -330 0 0 0.2 0.2 {}
 T {M1 replica and its cascode} -60 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MRC W=16 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MRC W=32 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 -150 0 1 {name=l5 lab=vrep}
 C {lab_pin.sym} -20 -120 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 20 -90 0 1 {name=l7 lab=xrep}
 C {lab_pin.sym} 20 -120 0 1 {name=l8 lab=vss}
-T {copy of M2 at its density (16 um for 193 uA): sits at vcas, so the replica's VDS equals M1's} 80 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MREP W=24 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+T {copy of M2 at its density (32 um for 420 uA): sits at vcas, so the replica's VDS equals M1's} 80 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MREP W=48 L=0.15 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l9 lab=xrep}
 C {lab_pin.sym} -20 60 0 0 {name=l10 lab=vrep}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l12 lab=vss}
-T {12 of M1's 2 um fingers (1:12.25), so M1 carries 2.05 mA; 24 um holds its share of the current sigma near 3.4%} 80 50 0 0 0.2 0.2 {}
+T {24 of M1's 2 um fingers (1:6.3), so M1 carries 2.3 mA; 48 um holds the current's sigma under 5% with each finger drawn and simulated alone} 80 50 0 0 0.2 0.2 {}
 T {gate filter} 700 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -320 0 0 {name=RF W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 -350 0 0 {name=l13 lab=vrep}
@@ -75,7 +75,7 @@ C {sky130_fd_pr/res_high_po.sym} 760 400 0 0 {name=RD W=0.35 L=16 model=res_high
 C {lab_pin.sym} 760 370 0 0 {name=l26 lab=ndrop}
 C {lab_pin.sym} 760 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 740 400 0 0 {name=l28 lab=vss}
-T {W 0.35 L 16, 17 kohm: VDS of M1 0.32 to 0.49 V over the corners, under VGS1 - Vdsat2 so the replica's cascode stays saturated} 800 390 0 0 0.2 0.2 {}
+T {W 0.35 L 16, 17 kohm: VDS of M1 0.30 to 0.49 V over the corners, under VGS1 - Vdsat2 so the replica's cascode stays saturated} 800 390 0 0 0.2 0.2 {}
 T {detector gate bias} 1500 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 -320 0 0 {name=MPG W=5.74 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
