@@ -36,10 +36,11 @@ class Spec:
     f0: float = 1575.42e6
     rs: float = 50.0
 
-    # Targets. IIP3 keeps 1 dB over the -12 dBm stretch goal. The gain is aimed 0.4 dB above
-    # the 15.5 dB centre, because the built core at 0.4 V of VDS sat 0.2 dB below this model at
-    # tt and its corners, supply ends and mismatch centre another 0.2 dB lower.
-    gain_db: float = 15.9
+    # Targets. IIP3 keeps 1 dB over the -12 dBm stretch goal. The gain is aimed 0.8 dB above
+    # the 15.5 dB centre: the core at 0.4 V of VDS sat 0.2 dB below this model at tt, the
+    # corners, supply ends and mismatch centre 0.2 dB lower, and the extracted core with its
+    # 2 um fingers simulated separately another 0.4 dB lower.
+    gain_db: float = 16.3
     gain_tolerance_db: float = 0.1
     nf_max_db: float = 2.5
     iip3_min_dbm: float = -11.0
@@ -63,6 +64,7 @@ class Spec:
     finger: float = 2e-6
     poly_sheet: float = 48.2
     poly_contact: float = 152.0
+    r_gate_series: float = 0.0
     c_mid: float = 20e-15
     c_decouple: float = math.inf
     r_cascode_bias: float = math.inf
@@ -293,18 +295,24 @@ class LawProcess:
 
 def product_spec(process, **changes):
     """The product's core: DC block of 38 x 38 um, RB of two 0.35 x 20 um feed units,
-    cascode gate on a square MIM of at most 15 ohm, biased through one feed unit."""
-    spec = Spec(f0=process.scalars["f0"], **changes)
+    cascode gate on a square MIM of at most 15 ohm, biased through one feed unit.
+
+    RGS, the gate resistor that keeps the input's real part positive up to 10 GHz, counts
+    with its 8 ohm body and about 5 ohm of poly contacts. The output wiring is the 90 fF
+    that the first drawn core gave in extraction."""
+    product = dict(r_gate_series=13.0, c_out_wiring=90e-15)
+    product.update(changes)
+    spec = Spec(f0=process.scalars["f0"], **product)
     side = math.ceil(process.mim_side(1 / (spec.omega * 15.0)) * 10) / 10
     return dataclasses.replace(
         spec, c_block=process.mim(38, 38), rb=2 * process.r_feed,
-        c_decouple=process.mim(side, side), r_cascode_bias=process.r_feed, **changes)
+        c_decouple=process.mim(side, side), r_cascode_bias=process.r_feed, **product)
 
 
 def gate_resistance(spec, width, length):
-    """Fingers contacted at both ends, one poly contact at each end."""
+    """Fingers contacted at both ends, one poly contact at each end, and any series gate resistor."""
     finger = spec.poly_sheet * spec.finger / (12 * length) + spec.poly_contact / 2
-    return finger / (width / spec.finger)
+    return finger / (width / spec.finger) + spec.r_gate_series
 
 
 # section 8.4.5, noise optimisation
@@ -1025,6 +1033,7 @@ def write_point(path, process, spec, point, result):
         "w2": round(point["w_c"] * 1e6, 3), "nf2": round(point["w_c"] / spec.finger),
         "rg": round(point["r_gate"], 4), "cb_side": round(block, 2), "cdec_side": round(decouple, 2),
         "tune_side": parts["tune_side"], "ls": parts["ls"], "lg": parts["lg"], "lload": parts["l_load"],
+        "c_gate": spec.c_gate, "c_mid": spec.c_mid, "c_out": spec.c_out_wiring,
         "gain_script": round(result["nodal"]["gain"], 3), "nf_script": round(point["nf"], 3),
     }
     lines = ["* Contour point from design/contour.py, included by design/contour_check.sp"]

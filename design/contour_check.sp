@@ -8,27 +8,28 @@ Contour method's least-current point in ngspice, typical corner
 .include point.spice
 
 * lna_core as the product has it, sized by the script
-.subckt core vdd vss rf_in rf_out src vgate vcas_bias
+.subckt core vdd vss rf_in rf_out tank src vgate vcas_bias
 xcb rf_in gate sky130_fd_pr__cap_mim_m3_1 w={cb_side} l={cb_side}
 cbp rf_in vss 45f
 xrb1 rb_mid vgate vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb2 gate rb_mid vss sky130_fd_pr__res_high_po w=0.35 l=20
 rg gate g1 {rg}
-cwg gate vss 20f
+cwg gate vss {c_gate}
 xm1 mid g1 src vss sky130_fd_pr__nfet_01v8 l=0.15 w={w1} nf={nf1}
 + ad={int((nf1+1)/2) * w1/nf1 * 0.29} as={int((nf1+2)/2) * w1/nf1 * 0.29}
 + pd={2*int((nf1+1)/2) * (w1/nf1 + 0.29)} ps={2*int((nf1+2)/2) * (w1/nf1 + 0.29)}
 + nrd={0.29/w1} nrs={0.29/w1} sa=0 sb=0 sd=0
-cwm mid vss 20f
-xm2 rf_out vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w={w2} nf={nf2}
+cwm mid vss {c_mid}
+xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w={w2} nf={nf2}
 + ad={int((nf2+1)/2) * w2/nf2 * 0.29} as={int((nf2+2)/2) * w2/nf2 * 0.29}
 + pd={2*int((nf2+1)/2) * (w2/nf2 + 0.29)} ps={2*int((nf2+2)/2) * (w2/nf2 + 0.29)}
 + nrd={0.29/w2} nrs={0.29/w2} sa=0 sb=0 sd=0
 xrc vcas vcas_bias vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cdec_side} l={cdec_side}
-xrl rf_out vdd vss load_bank
-xct rf_out vss sky130_fd_pr__cap_mim_m3_1 w={tune_side} l={tune_side}
-cwo rf_out vss 30f
+xrl tank vdd vss load_bank
+xct tank vss sky130_fd_pr__cap_mim_m3_1 w={tune_side} l={tune_side}
+cwo tank vss {c_out}
+riso tank rf_out 10
 .ends
 
 vsupply vdd 0 1.8
@@ -39,9 +40,9 @@ vemf emf 0 dc 0 ac 1
 rsource emf board 50 noisy=0
 xlg board rf_in lumped_inductor l={lg} q=30
 cpad rf_in 0 200f
-xdut vdd 0 rf_in rf_out src vgate vcas_bias core
+xdut vdd 0 rf_in rf_out tank src vgate vcas_bias core
 xls src 0 lumped_inductor l={ls} q=8
-xlload vdd rf_out lumped_inductor l={lload} q=8
+xlload vdd tank lumped_inductor l={lload} q=8
 cmixer rf_out 0 150f
 cdetector rf_out 0 17f
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import subprocess
@@ -241,6 +242,10 @@ def test_gate_resistance_by_hand():
     finger = 48.2 * 2 / (12 * 0.15) + 152 / 2
     assert contour.gate_resistance(spec, 300e-6, 0.15e-6) == pytest.approx(finger / 150, rel=1e-9)
     assert contour.gate_resistance(spec, 512e-6, 0.15e-6) == pytest.approx(0.506, abs=0.005)
+
+    # a series gate resistor adds in full, whatever the finger count
+    resistor = dataclasses.replace(spec, r_gate_series=13.0)
+    assert contour.gate_resistance(resistor, 300e-6, 0.15e-6) == pytest.approx(finger / 150 + 13.0, rel=1e-9)
 
 
 def test_output_q_bound_costs_the_stated_gain():
