@@ -35,7 +35,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 .PHONY: layout layout-figures
 
-layout: build/layout/env_detector.gds
+layout: build/layout/env_detector.gds build/layout/lna_core.gds build/layout/bias_mirror.gds
 
 # Magic goes on to its prompt after a script error, so stdin is closed and the GDS must be new
 build/layout/%.gds: layout/%.tcl
@@ -44,7 +44,7 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
 
-layout-figures: doc/figures/env_detector_layout.png
+layout-figures: doc/figures/env_detector_layout.png doc/figures/lna_core_layout.png doc/figures/bias_mirror_layout.png
 
 doc/figures/%_layout.png: build/layout/%.gds layout/figure.py
 	klayout -zz -r layout/figure.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYOUT_LYP)

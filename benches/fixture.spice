@@ -1,7 +1,7 @@
 * Board and load around the macro in every testbench
 
 * off-chip Lg (Q 30) and the 200 fF pad
-.subckt board_input in pad lg=19.98n
+.subckt board_input in pad lg=19.72n
 xlg in pad lumped_inductor l={lg} q=30
 cpad pad 0 200f
 .ends

@@ -7,9 +7,9 @@ xbias vdd vss pbias cgm_bias
 xmirror vdd vss pbias vgate vcas vgb nsink icopy bias_mirror
 
 * amplifier
-xcore vdd vss rf_in rf_out src vgate vcas lna_core
-xls src vss lumped_inductor l=4.41n q=8
-xlload vdd rf_out lumped_inductor l=9.9n q=8
+xcore vdd vss rf_in rf_out tank src vgate vcas lna_core
+xls src vss lumped_inductor l=3.96n q=8
+xlload vdd tank lumped_inductor l=9.9n q=8
 
 * test path
 xdet vdd vss rf_out det_out vgb nsink env_detector
