@@ -90,3 +90,9 @@ contour-check: python
 # the contour figure, drawn from the script's equations on the characterisation
 contour-figure: python
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --plot doc/figures/contour.png > /dev/null
+
+# shortest benches at the crossings of the specification's ranges, by hand and never in CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) doc/crossings.py run
+	$(PYTHON) doc/crossings.py write

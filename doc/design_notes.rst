@@ -1,37 +1,66 @@
 Design notes
 ============
 
-The LNA is a cascode of nfet_01v8 (M1 512 um in 256 fingers of 2 um, M2 384 um) with Ls 1.2 nH and Lload 27 nH as lumped models of Q 8, and an off-chip Lg of 12.5 nH with Q 30. M1 runs at 4.2 mA at tt. Its gate is biased from a five-finger replica fed by twelve PMOS units of the constant-gm reference, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is ten res_high_po units of W 1.41 L 4 um in parallel (120 ohm), the same unit of which RB1 of the beta multiplier is built in series, so the gain follows RL/RB1 rather than the sheet resistance. Every figure below is from the schematic.
+The LNA is a cascode of nfet_01v8 (M1 302 um in 151 fingers of 2 um, M2 172 um in 86 fingers) with Ls 3.96 nH and Lload 9.9 nH as lumped models of Q 8, and an off-chip Lg of 19.72 nH with Q 30. M1 runs at 2.3 mA at tt. Its gate is biased from a 24-finger replica of M1, cascoded at the same vcas as M2, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is four res_high_po units of W 1.41 L 4 um in parallel (300 ohm), the unit of which RB1 of the beta multiplier is built, so the gain follows RL/RB1 rather than the sheet resistance. Lload resonates with a 17.7 x 17.7 um MIM on the tank node, and a 10 ohm resistor (RISO) isolates the tank from rf_out. A 8 ohm poly resistor (RGS) sits between the DC block and the gates. Unless a figure says otherwise, it comes from the run of ``make signoff`` on the extracted lna_core, bias_mirror and env_detector, with cgm_bias, test_mux and mode_logic on their schematics.
 
 Sizing and the contour method
 -----------------------------
 
-design/contour.py writes the power-constrained noise-optimisation contour method (CMOS radio-frequency integrated circuit design, sections 8.4.5 and 8.5.6 to 8.5.8) with parameters from a one-finger characterisation deck, design/characterise.sp. With Cp,fixed of 260 fF (the 200 fF pad and an estimated 60 fF of gate-node capacitance) it picks the least current that meets the NF, gain and IIP3 goals with Lg at most 20 nH: M1 242 um at 1.45 mA, Ls 4.58 nH, Lg 19.94 nH and RL of 6 units. doc/figures/contour.png is drawn by the same script from the characterisation, not from a circuit simulation.
+design/contour.py writes the power-constrained noise-optimisation contour method (CMOS radio-frequency integrated circuit design, sections 8.4.5 and 8.5.6 to 8.5.8) with parameters from a one-finger characterisation deck, design/characterise.sp. The finger gets one finger's share of a multi-finger device's diffusions, because M1 and M2 share theirs. Gate capacitance per um is the same for 1 and 121 fingers (Cgs 0.711, Cgd 0.246 and Cgb 0.221 fF/um near threshold), but a finger with diffusions of its own has about 40% more Csb and 60% more Cdb.
 
-`make contour-check` simulates that point in ngspice at tt (design/contour_check.sp, gate biased by a one-finger replica from an ideal current source). The run on 2026-12-22 gave:
+The gain model carries the loss of Lg, the pad and the DC block, RB, the gate resistance (RGS with its contacts, 13 ohm, plus 0.86 ohm of fingers contacted at both ends), Csb, gmb and gds of M1, and the cascode with its gate MIM and load. Its Miller factor is complex and comes from a three-node solution of the cascode, so the formula agrees with the script's nodal model of the whole core within 0.01 dB. The 245 fF on the pad side limits the real part seen from the board to about 47 ohm, so the match is centred at that peak, a partial match that section 8.5.9 accepts.
+
+The script picks the least current that meets NF 2.5 dB, IIP3 -11 dBm, Lg 20 nH and an output Q of 2.17, which loses 0.25 dB when the 11.5% MIM spread moves the resonance by 5.6%. It sets the gain with whole RL units. The gain target is 16.3 dB, 0.8 dB above the 15.5 dB centre we want over the corners: the core at 0.4 V of VDS sat 0.2 dB below the model at tt, the corners, supply ends and mismatch centre 0.2 dB lower, and the extracted core with its 2 um fingers simulated one by one a further 0.4 dB lower. The output wiring of 90 fF is the extraction of the first drawn core. The pick is M1 302 um at 2.3 mA, M2 172 um, Ls 3.96 nH, Lg 19.72 nH, four RL units, Lload 9.9 nH and a 17.7 x 17.7 um tuning MIM, and the product is built at exactly that point. doc/figures/contour.png is drawn by the same script (``make contour-figure``) from the characterisation, not from a circuit simulation.
+
+``make contour-check`` simulates the point in ngspice at tt with a one-finger replica whose current is trimmed to the script's IDS and a cascode gate trimmed to 1.45 V (a check of the equations, not the product). The run on 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - contour.py
-     - ngspice, schematic
+     - ngspice (contour_check.sp)
    * - Drain current
-     - 1.45 mA
-     - 1.44 mA
+     - 2.30 mA
+     - 2.30 mA
    * - Gain from the EMF
-     - 15.68 dB
-     - 13.87 dB
+     - 16.26 dB
+     - 16.06 dB
    * - Noise figure
-     - 1.83 dB
-     - 1.71 dB
+     - 2.14 dB
+     - 1.92 dB
    * - Worst S11, 1555 to 1595 MHz
-     - match centred at 50 ohm
-     - -16.9 dB
+     - centred at the peak of the real part
+     - -24.2 dB
 
-The noise figure agrees within 0.12 dB, but the gain is 1.8 dB short and falls below the 14 dB limit even at tt. The script also puts RS,max at 51 ohm, so it finds widths above about 350 um impossible to match, while ngspice matches 512 um to -11.1 dB or better at every corner. Both point to the script's device capacitances (taken from one finger, with its junction areas) being larger than those of the wide device. We therefore keep the contour point as the lower bound and built the architecture's width (540 um from W = 1/(3 omega L Cox RS), rounded to 256 fingers) at 4.2 mA, which leaves 1.1 dB of gain margin at the worst corner and the mismatch run for 7.9 mW. The capacitance difference is not resolved yet.
+Against the first cut (M1 512 um at 4.2 mA, 7.91 mW, NF 1.19 dB and gain 15.5 dB at tt, all on the schematic), the macro now takes 5.19 mW at 1.8 V and 27 C, with NF 2.08 dB and a whole-circuit gain of 15.34 dB at tt on the extracted cells.
 
-Other notes on the script: equation 8-169 with alpha above 1 inflates the Miller factor of Cgd, so the cascode's source conductance is used instead. The Theta fit needs VT as a free parameter. ngspice's reported cgs and cgd leave out the overlap capacitance, so the characterisation takes capacitances from AC currents.
+The earlier 1.8 dB shortfall of the script came from its gain model, not from the device capacitances. It left out Lg's loss (0.61 dB), the DC block (0.09 dB) and the cascode gate's impedance (0.23 dB), and its formula missed Csb, gds and Cdb of M1 (0.53 dB). That point also sat at RS,max, where small model errors move RS,eq, and so the gain, a long way.
+
+tests/test_contour_textbook.py runs the worked example of section 8.5.8 with the figures of its tables 8-1 and 8-2. kappa (5), the cascode width (0.57 W) and the default width (Q of equation 8-123) follow the book. Ten cases stay as listed misses: the script's Q runs about 20% below the table at points (b) to (d) (how "PVC 20 dB" is read is the likeliest cause), point (a) has no match under equation 8-192 with Cp,fixed of 300 fF, and the least currents under the Q and Lg bounds differ. The test states the process figures it assumes (Cox, Theta, Lambda and the device law).
+
+Bias
+----
+
+The beta multiplier runs at K = 8 with MREF of 42 um in 2 um fingers at 1.7 uA/um, in weak inversion, and 85 mV across RB1 (one RL unit). Its pair has eight times the first cut's area, which brings the current's mismatch from 9% to 2.6% in a 40-sample scratch run. Cascodes of the same device hold both halves at equal VDS, and the cascode bias is three units in the reference branch.
+
+vcas is a diode copy of M2 at M2's current density over a 17 kohm res_high_po drop, fed by four PMOS units from pbias. M2's VGS then cancels, and M1's VDS equals the drop, 0.30 to 0.49 V over the corners. The replica of M1 carries a cascode of its own at vcas, so its VDS equals M1's at every supply, and M1's current moves by 4% between 1.62 and 1.98 V at tt, 2.23 to 2.32 mA (20 to 28% in the first cut). The drop is PTAT, because the reference current is nVt ln K / RB1, so M1's VDS grows with temperature while VGS1 falls. It stays under VGS1 - Vdsat2, where the replica's cascode is still saturated, with 0.15 V to spare at ff_hot and 1.98 V. vcas sits between 1.167 and 1.318 V over every corner and both supply and temperature ends, and its PMOS feed keeps at least 0.3 V at 1.62 V.
+
+The mismatch sigma of M1's current is 3.2 to 4.4% over the corners and that of the test copy 2.1 to 3.0% (the lna_current_spread and copy_current_spread rows, 20 samples each). The replica (48 um) is the largest share of it.
+
+vcas is fed from pbias, so it rises with the reference at start-up. During a 10 us ramp M1's current still peaks at 4.3 mA (tt) and 4.7 mA (ss_cold), about twice its final value, near 6.6 and 8.0 us, while the supply passes the level at which the replica's cascode takes over. It never turns fully on, and it settles by 8.8 us at the latest.
+
+Each current is judged by the startup bench only inside a stated band (M1 1.2 to 3.6 mA, copy 6.5 to 21 uA), so a dead bias reads 30 us. With the start-up injector disconnected, the bias stays dead at tt and ss_cold and starts on its own at ff_hot, which the planted fault injector_disconnected shows in every run.
+
+Stability of the extracted core
+-------------------------------
+
+Above the resonance of Ls with the source node's capacitance (Csb and the src wiring, near 5 GHz), M1's source looks capacitive and the gate sees a negative resistance of about -gm / (omega^2 Cgs Cs). On the schematic mu_min was only 1.03 at 10 GHz, and on the first extracted core the input's real part went negative from 7.9 GHz (mu -1.0). Two resistors mend it. RGS, 8 ohm of res_generic_po W 20 L 3.3 between the DC block and the gates, keeps the input's real part positive up to 10 GHz (3 ohm was not enough in a scratch sweep, 5 ohm was). RISO, 10 ohm between the tank and rf_out, costs about 0.05 dB into the mixer's 150 fF but damps the output's reflection at 10 GHz, where the tank is nearly lossless. mu_min is now 1.27 to 1.36. In a scratch sweep on the extracted core, 5 ohm of RGS cost 0.14 dB of gain and 0.13 dB of NF. Its poly contacts add about 5 ohm that the capacitance-only extraction does not see, and the script counts them.
+
+Gate resistance
+---------------
+
+The kit's nfet_01v8 has rgatemod = 0 and extraction is capacitance only, so M1's own gate resistance is in no simulated netlist. The drawn M1 has every finger contacted at both ends of its poly, which gives an estimated 0.86 ohm (48.2 ohm per square over 2 um, one 152 ohm poly contact at each end, 151 fingers in parallel). Against the 460 ohm that the gate sees this adds under 0.01 dB of NF.
 
 Failures met
 ------------
@@ -39,20 +68,28 @@ Failures met
 LNA core
 ~~~~~~~~
 
-- **M1 of 768 um resonated at 1.3 GHz with 9 to 13 dB of gain** (scratch AC bench, ideal gate bias). The model's Cgs (0.35 pF) is smaller than estimated, so omega_T Ls was far above the needed real part, and the pad took most of the gate current. With a 245 fF pad node the transconductance seen from the source is roughly gm / (100 omega (Cgs + Cp)), so a narrower M1 gives more gain for each mA. Fixed by 512 um with Ls 1.2 nH.
-- **Gain of 17.0 to 17.7 dB with RL of 8 units** (gain bench with the real bias, every corner and the mismatch run). The gain_high stretch ceiling of 17 dB was missed at tt 85 C and in 14 of 20 mismatch samples. RL was raised to 10 units (120 ohm), which gives 15.1 to 16.2 dB.
-- **Gate voltage of 0.73 V gave 2.9 mA, not 4.2 mA**, once Ls carried its lumped loss. The replica bias removes the need for an absolute gate voltage, and 4.2 mA needs 0.759 V at tt.
+- **M1 of 768 um resonated at 1.3 GHz with 9 to 13 dB of gain** (scratch AC bench, ideal gate bias). The model's Cgs (0.35 pF) is smaller than estimated, so omega_T Ls was far above the needed real part, and the pad took most of the gate current. With a 245 fF pad node the transconductance seen from the source is roughly gm / (100 omega (Cgs + Cp)), so a narrower M1 gives more gain for each mA. Fixed then by 512 um with Ls 1.2 nH.
+- **Gain of 17.0 to 17.7 dB with RL of 8 units** (first cut). The gain_high stretch ceiling of 17 dB was missed at tt 85 C and in 14 of 20 mismatch samples. RL was raised to 10 units then.
+- **Gate voltage of 0.73 V gave 2.9 mA, not 4.2 mA**, once Ls carried its lumped loss. The replica bias removes the need for an absolute gate voltage.
+- **The first contour point (294 um, 2.05 mA) gave 15.26 dB at tt against 15.47 dB predicted**, and its corners centred at 15.1 dB. M1 at 0.4 V of VDS has more gds than the characterisation at 0.6 V, and the corners and supply ends sit below tt. The script's target was raised to absorb these losses.
+- **The replica feed gave 1.71 mA in M1, not 1.95 mA.** The lumped Ls carries its 5 ohm loss at DC too, which degenerates M1 by about 10 mV while the replica has no such resistor. The feed was raised by the same 14%, now 36 double units for 2.3 mA.
+- **The extracted core's input turned negative between 7.9 and 10 GHz** and mu read -1.0 at every corner (see Stability of the extracted core). Fixed by RGS and RISO.
+- **The extracted core gave 0.4 dB less gain than its schematic.** Its output wiring (93 fF) detuned the tank, and every 2 um finger of M1 is simulated as its own device. The script now takes the drawn output wiring and aims higher.
+- **mid coupled 69 fF to src** in the first drawing, from the generator's full-length metal1 on every drain and source strip and from the src metal3 strap running along mid. mid stays on metal2 and the strips carry metal1 only on the half towards their bar, which gives 36 fF.
+- **Metal1 notches and ring corners** failed spacing in the first lna_core drawing (466 KLayout and 2330 Magic errors). One metal1 pad now covers both vias of a strip, and CT ties to the top side of M2's ring only.
 
 Bias
 ~~~~
 
-- **The plain beta multiplier was not constant-gm at L 0.15 um.** DIBL moved gm RB1 from 0.75 to 1.15 over the corners. Cascodes of the same unit now hold the reference pair at equal VDS, and gm RB1 stays within 0.98 to 1.09.
-- **A separate cascode bias branch had no headroom at 1.62 V.** The cascode gate is now taken from an 8-unit res_high_po string in the reference's own branch.
-- **Start-up fired late when the inverter sensed nbias.** It now senses ncas, and a 5x5 um MIM kick capacitor to vdd turns the injector on during a fast ramp.
+- **The plain beta multiplier was not constant-gm at L 0.15 um.** DIBL moved gm RB1 from 0.75 to 1.15 over the corners. Cascodes of the same unit hold the reference pair at equal VDS.
+- **A separate cascode bias branch had no headroom at 1.62 V.** The cascode gate of the reference is taken from a res_high_po string in the reference's own branch.
+- **Start-up fired late when the inverter sensed nbias.** It senses ncas, and a 5x5 um MIM kick capacitor to vdd turns the injector on during a fast ramp.
 - **The first injector was too strong** to let go of the loop once it held. It was narrowed to W 0.42 L 1.
-- **Five PMOS units into a two-finger replica gave 4.38 mA in M1.** Whole units are too coarse for two fingers, which need 4.8 units. Twelve units now feed a five-finger replica (1:51.2).
-- **The vgb and nsink PMOS sized by width ratio alone gave 3.84 and 2.71 uA.** Their drain voltages differ from the reference diode's, and channel-length modulation is strong at L 1. The widths were trimmed in simulation to 4.9 and 2.65 um.
-- **M1 runs low at ss_cold** (2.87 mA against 3.26 mA scaled from tt), because its VDS (0.71 V) is below the replica's (0.80 V). The gain still holds 15.2 dB there. This is not mended yet.
+- **The vgb and nsink PMOS sized by width ratio alone gave 3.84 and 2.71 uA.** Their drain voltages differ from the reference diode's, and channel-length modulation is strong at L 1. The widths are set in simulation.
+- **M1 ran 12% low at ss_cold in the first cut**, because the cascode gate was tied to vdd and M1's VDS (0.71 V) sat below its replica's (0.80 V). Mended by vcas from the reference and the cascoded replica.
+- **With the replica drawn, the LNA current's sigma went from 2.9 to 5.9%.** The kit's model scales a device's VT shift, mismatch included, by its own width, and an extracted 2 um finger gets a factor of 1.29 where one 24 um instance gets 0.99. The replica was doubled to 48 um with its feed, which gives 3.2 to 4.4%. A drawn and an undrawn side of a mirror also differ by about 9% at ss_cold and ff_hot for the same reason, so the block bench of bias_mirror writes its M1 load finger by finger.
+- **PMOS dummies with their gate on pbias were not dropped by LVS.** Only a dummy with every terminal on one net is dropped, so the dummies' gates go to vdd.
+- **Mixed ring widths in the PMOS array failed licon.2 (215 errors).** Every single-width unit now sits in the middle column, so each column keeps one ring width from row to row.
 
 Detector and test path
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -60,15 +97,29 @@ Detector and test path
 - **A replica stack for the follower's gate bias reached 1.77 to 1.90 V**, above the ss_cold supply. One long-channel diode (W 0.42 L 4) replaced it.
 - **nfet_01v8 of W 4 nf 2 L 1 aborted ngspice** with "Dsub is negative" (model bin 21). The sink uses W 1 L 2 devices instead.
 - **A 20 uA sink rectified less (66 mV) than 10 uA (76 mV)**, because the follower then sits further above threshold. The sink is 10 uA.
+- **The detector's sink guard rings abutted at a 3.6 um pitch** and Magic's full rules reported 100 errors. The sinks sit at a 4.0 um pitch.
+- **The follower's unused top gate contact broke the metal1 area rule.** Its pad is enlarged in the top cell.
 
 Logic
 ~~~~~
 
 - **ABC picked lpflow_isobufsrc_1 and and2_0** when mapping for least area. The synthesis script excludes the low-power isolation cells and the 0 and 1 sizes, so each enable is driven by a strength-2 gate.
 
-Testbenches
-~~~~~~~~~~~
+Testbenches and tools
+~~~~~~~~~~~~~~~~~~~~~
 
-- **The sparam bench's operating point failed to converge** and fell back to a transient operating point, because the DC-blocked input left rf_in with no DC path. A 10 Mohm return at the board side of Lg fixed it. The other benches get that path from the 50 ohm source.
-- **wrs2p wrote no file** and printed "No Rbase vector given". It needs `let Rbase = 50` in the S-parameter plot.
+- **The sparam bench's operating point failed to converge** because the DC-blocked input left rf_in with no DC path. A 10 Mohm return at the board side of Lg fixed it.
+- **wrs2p wrote no file** without ``let Rbase = 50`` in the S-parameter plot.
 - **A scalar index on vdb(rf_out) failed** in an echo. The gain is taken as db(v(rf_out)) of a one-point sweep.
+- **Decks run without ngbehavior=hsa picked the wrong model bins.** nfet_01v8 of W 5.25 nf 3 stopped with "u0 at current temperature is not positive" (bin 16), and a four-finger device binned on its total width and gave 30% more current per um. Every deck of the project runs from a folder whose .spiceinit sets hsa, as the kit's spinit and signoff do.
+- **The contour check passed on missing values**, because vectors of the operating-point plot are out of scope in the noise plot. Values are carried in shell variables with failing sentinels.
+- **A plain diode could not bias the lna_core block bench**: at L 0.15 its current follows its VDS, and M1 got 1.35 mA. The bench uses seven M1 fingers under a cascode fed by a PTAT current.
+- **The start-up figure passed a dead bias** (10.6 us with the injector disconnected). Each current is now judged inside its expected band.
+- **The crossings' 1 ms ramp can never meet the 20 us row**, which counts from the ramp's start. That ramp is judged by the project's own row of design/crossings.toml (10 us past the ramp's end).
+
+Known limits of the extraction
+------------------------------
+
+The kit's Magic extraction counts the metal4 over metal3 inside a cap_mim_m3_1 as a wire capacitance on top of the MIM device (a lone 30 x 30 um MIM gives the device and 79 fF more, and plain metal4 over metal3 of the same overlap gives 78.6 fF). Every MIM therefore reads about 4.2% high: 127 fF on CB, 27 fF on CT and 316 fF on CC. The extra on the tank detunes the output by about 1.3%. The rows are met with it, and we have not worked round it.
+
+Capacitance-only extraction leaves out the resistance of the src strap's li half-strips (estimated under 0.1 ohm in series with M1's source), the replica's vss strap (about 0.4 mV of offset) and the poly contacts of RGS and RISO.

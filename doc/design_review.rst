@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a worked failing case, and the plan was changed as the fix column says. Findings whose part is not built yet say so.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a worked failing case, and the plan was changed as the fix column says. Findings whose part is not built yet say so. R11 onward come from the review of the first landing, below.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Match centred with gm Ls/Cgs = 50 ohm at the gate. The 200 fF pad and the gate-node wiring pull the real part to 20 to 26 ohm at the pad, and S11 to -7.8 to -6.8 dB.
      - high
      - contour.py puts Cp,fixed (pad plus estimated gate-node capacitance) into the match equations and centres the real part at the pad.
-     - sparam bench, s11 row at every corner and both ends of temperature (worst -11.1 dB); tests/test_contour.py with and without the pad (test_match_without_pad_is_centred_at_the_gate, test_match_with_pad_is_centred_at_the_pad)
+     - sparam bench, s11 row at every corner and both ends of temperature (worst -11.7 dB, extracted); tests/test_contour.py with and without the pad (test_match_without_pad_is_centred_at_the_gate, test_match_with_pad_is_centred_at_the_pad)
    * - R2
      - The gain relation ignores the pad, so an RL sized from it gives 13.8 dB at tt, and a tank Q of 3 would give about 37 dB.
      - high
@@ -25,8 +25,8 @@ The architecture was reviewed before any design work by reviewers who had only t
    * - R3
      - RL as one short res_high_po has a 59 ohm head with no temperature coefficient that does not track RB1.
      - medium
-     - RL (10 units in parallel) and RB1 (2 units in series) are built of the same res_high_po unit, W 1.41 L 4 um.
-     - gain and gain_high rows at both ends of temperature; the spread goal (1.05 dB)
+     - RL and RB1 are built of the same res_high_po unit, W 1.41 L 4 um (now four in parallel and one).
+     - gain and gain_high rows at both ends of temperature and supply; the spread goal (1.55 dB)
    * - R4
      - ngspice gives an instance temp to a resistor's noise as temp plus tnom, so a source at 16.85 C is noisy at 317 K and a true NF of 5.0 dB reads 4.74 dB.
      - high
@@ -36,17 +36,17 @@ The architecture was reviewed before any design work by reviewers who had only t
      - S-parameter ports load DC, so port 2 pulls rf_out to 0.94 V at ss_cold, M2 enters triode and mu passes falsely.
      - high
      - Both ports are DC-blocked by 10 nF bench capacitors, and the sparam run prints the LNA drain current.
-     - sparam bench, mu row; its i_lna_ma equals the gain run's at each corner and temperature (3.81 and 3.81 mA at tt, -20 C)
+     - sparam bench, mu row; its i_lna_ma equals the noise run's at each corner and temperature (2.051 and 2.051 mA at tt, -20 C)
    * - R6
      - Capacitance-only extraction and rgatemod = 0 leave no gate resistance in any judged netlist. Fingers of 10 um contacted at one end would add 1.5 dB that no run sees.
      - medium
-     - Fingers of 2 um contacted at both ends. The schematic carries a 0.2 ohm estimate (RG in lna_core), stated beside the NF in the README.
-     - lna_core schematic and noise bench now; the layout script of lna_core is not drawn yet (signoff/pending)
+     - Fingers of 2 um contacted at both ends, under 0.9 ohm with the poly contacts. The drawn lna_core carries no estimate resistor, which LVS refuses, so the README states the estimate beside the NF.
+     - layout/lna_core.tcl (151 fingers with gate contacts at both ends, LVS match in signoff/lna_core.toml); README note
    * - R7
      - The startup bench read only the bias copy, while M1's gate settles through RB (Cblock + Cgs), and the 10 pF pin gave the copy no DC path.
      - medium
      - RB is 42 kohm, so RB (CB + Cgs) is 0.14 us. The bench reads the LNA branch current (through Ls) and the copy into a tester voltage source.
-     - startup bench at every corner: both currents settle by 10.0 us
+     - startup bench at every corner: both currents settle by 8.8 us, each inside its expected band
    * - R8
      - A top bench with a -40 dBm tone through a 22 us power-up needs about a million steps.
      - high
@@ -56,9 +56,84 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Extracted netlists keep one device a finger, so schematic run times are two to six times short of the extracted ones.
      - high
      - Faults aim at short benches and the analog configurations are judged on short benches.
-     - CI wall time in the README (67 to 77 s on the schematic); the extracted runs come with the layouts (signoff/pending)
+     - CI wall time in the README, with the three drawn cells extracted; the planted faults aim at the startup and sparam benches
    * - R10
      - The decoder has no register, so with no clock OpenSTA times no path and the slack rows are empty or infinite.
      - medium
      - A virtual clock with input and output delays on every port, and a flow script that fails when no path is constrained.
      - not built yet: the flow script and the slack rows are in signoff/pending
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was simulated and read again against the plan, and the plan was changed with the fixes below. Findings R18 to R21 come from the review of that change, R22 from the kit's inductor library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The cascode gate was tied to vdd, so M1's VDS followed the supply while its diode replica sat at VGS, and the LNA current moved by 20 to 28% between 1.62 and 1.98 V. Fast, cold and 1.62 V gave 13.93 dB in the mismatch run, and the spread read 3.05 dB.
+     - high
+     - vcas comes from the reference (bias_mirror: a diode copy of M2 at its current density over a res_high_po drop, fed from pbias). The replica has a cascode of its own at vcas, so its VDS equals M1's. M1's current now moves by 4% (2.23 to 2.32 mA at 27 C) over the supply range at tt.
+     - locked gain rows at both supply ends and temperature ends, mismatch at every corner, and the spread goal (gain 14.70 to 15.73 dB, mismatch run 14.42 to 15.98 dB, spread 1.55 dB, on the extracted cells); vcas_window row
+   * - R12
+     - The LNA current's mismatch sigma was 11%, 8.3% of it from the beta multiplier's pair (MREF 5.25 x 0.15 um against about 50 mV across RB1).
+     - high
+     - The pair runs at K = 8 with MREF of 42 um in 2 um fingers, eight times the area, and about 85 mV across RB1. The replica is 48 um (24 fingers of M1's) fed by 36 double PMOS units, in common centroid with its cascode and feed in the drawn bias_mirror.
+     - lna_current_spread and copy_current_spread rows (sigma over mean at most 5% over the 20-sample run at each corner: 3.2 to 4.4% for M1's current and 2.1 to 3.0% for the copy, on the extracted cells)
+   * - R13
+     - The start-up figure was the ramp's end at every corner, and with the injector disabled the LNA column still read settled at 10.6 us. The tester's 10 pF took 0.9 uA of the copy reading during the ramp.
+     - high
+     - Each current counts as settled only inside a stated expected band (in the startup bench entry of signoff/gps_l1_lna.toml). A current outside its band reads the record's end (30 us). M1's current is read at the Ls probe, and the copy where it leaves the macro, before the tester's 10 pF.
+     - startup row; tests/test_measure_startup.py (dead and stuck records fail); planted fault injector_disconnected, caught by the startup row
+   * - R14
+     - The contour script's point simulated 13.87 dB against 15.68 dB predicted. Its gain model lacked Lg's loss, the DC block and the cascode gate, and its formula and nodal model differed by 0.53 dB.
+     - medium
+     - The gain model carries those terms and Csb, gds and Cdb of M1, and the formula agrees with the nodal model within 0.01 dB. The product is built at the script's pick.
+     - ``make contour-check`` (script 16.26 dB and 2.14 dB, ngspice 16.06 dB and 1.92 dB at its point); tests/test_contour.py
+   * - R15
+     - Against the textbook's worked example the script's NF ran 13 to 16% low, and its Q-limited least-current points were far off.
+     - medium
+     - kappa, the cascode width and the default width follow the example. The remaining differences stay as listed misses with their causes.
+     - tests/test_contour_textbook.py (the worked example of section 8.5.8, ten listed misses)
+   * - R16
+     - The cascode gate's 1.8 pF was 56 ohm at 1575.42 MHz and cost 0.23 dB.
+     - medium
+     - Four 30 x 30 um MIMs, 7.2 pF, 14 ohm.
+     - gain rows
+   * - R17
+     - The gate-resistance estimate left out the poly contacts; two design decks named the kit by absolute path; contour.png had no make target.
+     - low
+     - The estimate counts one contact at each end of each finger (0.86 ohm for 151 fingers). The decks and the Makefile take the kit from PDK_ROOT only. ``make contour-figure`` redraws the figure.
+     - README note beside the NF; clean-clone CI
+   * - R18
+     - Near 3 mA, RL of 115 ohm could not reach the gain at fast, cold and 1.62 V.
+     - high
+     - RL is sized by the script's nodal model at the chosen current: four units in parallel, 300 ohm, with Lload's loss.
+     - gain rows
+   * - R19
+     - vcas must sit between about 1.1 and 1.45 V, track VGS2, and rise with pbias at start-up, since a lagging vcas drives M1 fully on.
+     - medium
+     - vcas is a diode copy of M2 over a 17 kohm drop fed by four PMOS units from pbias, so it rises with pbias and keeps at least 0.3 V on its feed at 1.62 V.
+     - vcas_window row at both supply and temperature ends (1.167 to 1.318 V; in doc/crossings.rst the 100 ns and 1 ms ramps settle by 1.9 us and 874 us); startup bench; crossings with 100 ns and 1 ms ramps
+   * - R20
+     - Lload carries only 75 to 80% of M1's current, so a band read there is wrong by a corner-dependent share.
+     - medium
+     - M1's current is read at the Ls probe.
+     - startup and bias benches
+   * - R21
+     - A gain centred at 16 dB with plus or minus 1.2 dB breaks the 17 dB stretch row.
+     - low
+     - The gain is centred near 15.5 dB.
+     - gain_high and gain_mismatch_high stretch rows (15.98 dB at most)
+   * - R22
+     - Lload of 27 nH is 2.7 times the largest spiral in the kit's library.
+     - medium
+     - Lload is 9.9 nH, tuned by a 17.7 x 17.7 um MIM in lna_core.
+     - gain rows at every corner
