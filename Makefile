@@ -38,7 +38,7 @@ LAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 layout: build/layout/env_detector.gds build/layout/lna_core.gds build/layout/bias_mirror.gds
 
 # Magic goes on to its prompt after a script error, so stdin is closed and the GDS must be new
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null

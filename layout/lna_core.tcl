@@ -1,28 +1,6 @@
 # lna_core layout, run by make from build/layout (coordinates in um)
 
-proc device {name kind settings} {
-    load $name -force
-    box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $settings]
-    sky130::sky130_fd_pr__${kind}_draw $parameters
-}
-
-proc place {name x y {orientation 0}} {
-    box position ${x}um ${y}um
-    getcell $name $orientation child 0 0
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via1 on a 0.23 um drain or source strip: its metal1 pad runs along the strip
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # metal from layer low to layer high over the area, with via arrays 0.1 um inside it
 proc stack {x1 y1 x2 y2 low high} {
@@ -33,12 +11,6 @@ proc stack {x1 y1 x2 y2 low high} {
                 [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
         }
     }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # Wiring of a transistor row of nf fingers centred on (0, y). Strips sit every
