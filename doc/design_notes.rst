@@ -62,6 +62,25 @@ Gate resistance
 
 The kit's nfet_01v8 has rgatemod = 0 and extraction is capacitance only, so M1's own gate resistance is in no simulated netlist. The drawn M1 has every finger contacted at both ends of its poly, which gives an estimated 0.86 ohm (48.2 ohm per square over 2 um, one 152 ohm poly contact at each end, 151 fingers in parallel). Against the 460 ohm that the gate sees this adds under 0.01 dB of NF.
 
+Layout
+------
+
+The three drawn cells are short Magic scripts in layout/ that place the kit's own device generators and wire them with plain paint. The pictures below come from ``make layout-figures`` on the GDS that those scripts write, not from any simulation.
+
+.. figure:: figures/lna_core_layout.png
+
+   lna_core, 131 x 72 um. M1 (151 fingers) lies under M2 (86 fingers), with both gate bars joined at each end of the rows. CB is at the left and the four CC along the top, with RL, RISO and CT above M2, RGS between CB and M1, and RB at the right.
+
+.. figure:: figures/bias_mirror_layout.png
+
+   bias_mirror, 62.5 x 62.7 um. The PMOS units sit in six rows symmetric about both axes, with MR's double units around MV and MC and a dummy at each end. MREP and MRC are interdigitated in one row with dummies.
+
+.. figure:: figures/env_detector_layout.png
+
+   env_detector, 31 x 35 um. The four sinks sit side by side with dummies, and the follower has its own guard ring.
+
+doc/figures/contour.png is drawn by ``make contour-figure`` from the contour script's equations on the characterisation, not from a circuit simulation.
+
 Failures met
 ------------
 
