@@ -56,7 +56,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Extracted netlists keep one device a finger, so schematic run times are two to six times short of the extracted ones.
      - high
      - Faults aim at short benches and the analog configurations are judged on short benches.
-     - CI wall time in the README (353 s in a clean clone, with the three drawn cells extracted); the planted faults aim at the startup and sparam benches
+     - CI wall time in the README (353 s and 377 s in two clean-clone runs, with the three drawn cells extracted); the planted faults aim at the startup and sparam benches
    * - R10
      - The decoder has no register, so with no clock OpenSTA times no path and the slack rows are empty or infinite.
      - medium

@@ -66,7 +66,7 @@ make test      # builds the netlists, the logic, the layouts and the Python pack
 make signoff   # builds, then signoff run on every configuration in signoff/
 ```
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 353 s (5.9 min) on 2026-12-23, of which the tests took 19 s and the models configuration's simulations about 4.5 min, with the three drawn cells extracted.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 353 s and 377 s in two runs on 2026-12-23, of which the tests took 19 s and the models configuration's simulations about 4.5 min, with the three drawn cells extracted.
 
 While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice, and `make contour-figure` redraws doc/figures/contour.png. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst (by hand, never in CI).
 
