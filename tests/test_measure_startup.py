@@ -107,14 +107,20 @@ def test_settled_record_inside_its_bands_keeps_its_settle_times(tmp_path):
     assert figures["final_i_copy_ua"] == pytest.approx(-50, rel=1e-6)
 
 
+def one_bad_column(bad, live, bad_first):
+    """Columns i_lna and i_det in that order, with the bad record in the first or the second."""
+    bad_name, live_name = ("i_lna", "i_det") if bad_first else ("i_det", "i_lna")
+    columns = {"i_lna": None, "i_det": None}
+    columns[bad_name], columns[live_name] = bad, live
+    return columns, bad_name, live_name
+
+
 @pytest.mark.parametrize("dead_first", [True, False])
 def test_dead_bias_reads_the_record_end(tmp_path, dead_first):
     # settled, but at 1 nA: the figure must miss the row, not read the time it went flat
-    dead, live = charging(final=1e-9), charging(final=4e-3)
-    columns = {"i_lna": dead, "i_det": live} if dead_first else {"i_lna": live, "i_det": dead}
+    columns, dead_name, live_name = one_bad_column(charging(final=1e-9), charging(final=4e-3), dead_first)
     write_startup(tmp_path, columns)
     figures = measure_startup(str(tmp_path), bands("i_lna", "i_det"))
-    dead_name, live_name = ("i_lna", "i_det") if dead_first else ("i_det", "i_lna")
     assert figures["settle_us"] == pytest.approx(END_US)
     assert figures[f"settle_{dead_name}_us"] == pytest.approx(END_US)
     assert figures[f"in_band_{dead_name}"] == 0
@@ -133,11 +139,10 @@ def test_dead_bias_at_zero_reads_the_record_end(tmp_path):
 @pytest.mark.parametrize("stuck_first", [True, False])
 def test_stuck_bias_reads_the_record_end(tmp_path, stuck_first):
     # ten times the top of its band, settled early
-    stuck, live = charging(final=80e-3), charging(final=4e-3, delay=5e-6)
-    columns = {"i_lna": stuck, "i_det": live} if stuck_first else {"i_lna": live, "i_det": stuck}
+    columns, stuck_name, live_name = one_bad_column(charging(final=80e-3), charging(final=4e-3, delay=5e-6),
+                                                    stuck_first)
     write_startup(tmp_path, columns)
     figures = measure_startup(str(tmp_path), bands("i_lna", "i_det"))
-    stuck_name, live_name = ("i_lna", "i_det") if stuck_first else ("i_det", "i_lna")
     assert figures["settle_us"] == pytest.approx(END_US)
     assert figures[f"settle_{stuck_name}_us"] == pytest.approx(END_US)
     assert figures[f"in_band_{stuck_name}"] == 0
