@@ -116,17 +116,19 @@ def _commit():
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
 VERDICT = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]+); ")
 JUDGED = re.compile(r"^(?P<value>\S+) ?(?P<unit>\S*) \((?P<limit>at (?:least|most) [^)]+)\) at (?P<where>[^;]+)")
 
 
 def read_log(path, bench):
-    """Figures of each point, and the verdict of each row, as signoff sim printed them."""
+    """Figures of each point, the verdict of each row and the cells named as schematic, as
+    signoff sim printed them."""
     points, verdicts = {}, {}
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except FileNotFoundError:
-        return points, verdicts, "no log"
+        return points, verdicts, "no log", []
 
     for line in lines:
         verdict = VERDICT.match(line)
@@ -141,7 +143,8 @@ def read_log(path, bench):
             else:
                 points[figures["where"]] = figures["rest"]
     problem = next((line for line in lines if line.startswith("SIGNOFF ")), None)
-    return points, verdicts, problem
+    schematic = [match["cells"] for match in map(SCHEMATIC.match, lines) if match]
+    return points, verdicts, problem, schematic
 
 
 def load_rows(path):
@@ -194,10 +197,10 @@ def same_point(where, run):
 
 # writing
 
-def table_rows(listed, rows, corners):
+def table_rows(listed, logs, rows, corners):
     table = []
     for run in listed:
-        points, verdicts, problem = read_log(os.path.join(ROOT, run.folder + ".log"), run.bench)
+        points, verdicts, problem, _ = logs[run.folder]
         shown = [", ".join(f"{name} {value}" for name, value in figures) if isinstance(figures, list) else figures
                  for figures in points.values()]
         figures = "; ".join(shown) or problem or "none printed"
@@ -218,12 +221,12 @@ def table_rows(listed, rows, corners):
     return table
 
 
-def write_figures(listed):
+def write_figures(listed, logs):
     with open(os.path.join(ROOT, OUT, "figures.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["crossing", "bench", "where", "figure", "value"])
         for run in listed:
-            points, _, problem = read_log(os.path.join(ROOT, run.folder + ".log"), run.bench)
+            points, _, problem, _ = logs[run.folder]
             for where, figures in points.items():
                 for name, value in figures if isinstance(figures, list) else [("failure", figures)]:
                     writer.writerow([run.crossing, run.bench, where, name, value])
@@ -231,19 +234,13 @@ def write_figures(listed):
                 writer.writerow([run.crossing, run.bench, "", "failure", problem or "no figures printed"])
 
 
-SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (?P<cells>[^;]+); ")
-
-
-def schematic_cells(listed):
+def schematic_cells(listed, logs):
     """The cells that every run simulated from its schematic, as signoff sim's last line names them."""
     named = set()
     for run in listed:
-        try:
-            with open(os.path.join(ROOT, run.folder + ".log")) as handle:
-                found = [SCHEMATIC.match(line) for line in handle.read().splitlines()]
-        except FileNotFoundError:
+        _, _, problem, cells = logs[run.folder]
+        if problem == "no log":
             sys.exit(f"{run.folder}.log is missing: run the crossings again")
-        cells = [match["cells"] for match in found if match]
         if len(cells) != 1:
             sys.exit(f"{run.folder}.log does not name its schematic cells once")
         named.add(cells[0])
@@ -264,10 +261,11 @@ def write_document():
         sys.exit(f"{OUT}/run.json holds other runs than this script lists: run it again")
 
     rows, corners = load_rows(CONFIG)
-    table = table_rows(listed, rows, corners)
-    write_figures(listed)
+    logs = {run.folder: read_log(os.path.join(ROOT, run.folder + ".log"), run.bench) for run in listed}
+    table = table_rows(listed, logs, rows, corners)
+    write_figures(listed, logs)
     failed = [entry for entry in table if entry["outcome"] != "met"]
-    netlists = schematic_cells(listed)
+    netlists = schematic_cells(listed, logs)
 
     lines = [
         "Crossings",
