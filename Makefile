@@ -96,3 +96,15 @@ contour-figure: python
 crossings: all
 	$(PYTHON) doc/crossings.py run
 	$(PYTHON) doc/crossings.py write
+
+# mode_logic's Icarus benches and its stock OpenROAD flow, as signoff runs them
+.PHONY: logic-bench logic-reset flow
+
+logic-bench: logic
+	$(PYTHON) logic/tb/run.py bench
+
+logic-reset: logic
+	$(PYTHON) logic/tb/run.py reset
+
+flow: logic
+	$(PYTHON) logic/flow/run.py

@@ -81,6 +81,15 @@ The three drawn cells are short Magic scripts in layout/ that place the kit's ow
 
 doc/figures/contour.png is drawn by ``make contour-figure`` from the contour script's equations on the characterisation, not from a circuit simulation.
 
+Mode logic
+----------
+
+mode_logic decodes test_mode and test_sel into the two transmission-gate enables and their complements. It maps to four strength-2 gates (and2, nand2, and2b, nand2b). logic/tb/mode_logic_tb.sv drives every ordered pair of the four input states on the RTL and on the gate-level netlist with the kit's functional cell models, and checks each output against its own table and that both gates are never on together. logic/tb/mode_logic_reset_tb.sv starts the gate-level netlist with unknown inputs, applies test_mode low with test_sel still unknown, and counts the outputs left X or Z. It also fails if no output is unknown before the reset, since then the cell models would be hiding X.
+
+The decoder has no register, so logic/flow/constraint.sdc times it against a virtual clock of 10 ns with 2 ns of input and output delay on every port, 20 fF on each enable and a 5% derate. The stock flow places and routes the netlist that the benches read (ORFS's own synthesis is skipped) on a 46 x 46 um die, just large enough for one strap of each supply on metal4 and metal5. Port buffering is off, so the enables come straight from the synthesised gates. logic/flow/run.py reads the detailed router's violation count, then times the routed design at each corner with that Liberty file alone. It fails if an input starts or an output ends no constrained path, or if a slack is not finite. The slow corner is ss at 1.60 V and -40 C, which was slower than ss at 1.60 V and 100 C, and the fast one ff at 1.95 V and -40 C.
+
+Yosys's own write_spice is not used for the logic's SPICE netlist. It orders each instance's pins as the cell's Verilog or Liberty view declares them (Y A_N B VPWR VGND VPB VNB) rather than as the kit's subcircuits do (A_N B VGND VNB VPB VPWR Y), and leaves the supply pins unconnected, so logic/to_spice.py stays.
+
 Failures met
 ------------
 
@@ -123,6 +132,11 @@ Logic
 ~~~~~
 
 - **ABC picked lpflow_isobufsrc_1 and and2_0** when mapping for least area. The synthesis script excludes the low-power isolation cells and the 0 and 1 sizes, so each enable is driven by a strength-2 gate.
+- **Icarus 13 gave $isunknown of a concatenation as 1** with every bit known, which made 64 false failures. The benches compare each output with 0 and 1 on its own.
+- **vvp could not open its image** when the bench driver gave it a relative work folder. The driver makes the folder absolute.
+- **ORFS's port buffering inserted clkdlybuf4s15_1 delay cells** on the enables. Port buffering is off (DONT_BUFFER_PORTS).
+- **drt::check_drc on the final ODB found nothing** even with a metal slab planted across the die. The violation figure comes from the detailed router's own count, checked against its report.
+- **A planted fault that dropped the inversion of en_det_b did not build**, because Yosys then writes a plain assign, which logic/to_spice.py refuses. The planted logic fault drops the test_mode term of en_det_b instead.
 
 Testbenches and tools
 ~~~~~~~~~~~~~~~~~~~~~

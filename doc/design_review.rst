@@ -61,7 +61,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - The decoder has no register, so with no clock OpenSTA times no path and the slack rows are empty or infinite.
      - medium
      - A virtual clock with input and output delays on every port, and a flow script that fails when no path is constrained.
-     - not built yet: the flow script and the slack rows are in signoff/pending
+     - flow bench (logic/flow/run.py) with the slack_slow and slack_fast rows: 10 ns virtual clock, 2 ns of input and output delay on every port, 5% derate; it fails when an input or output has no constrained path or a slack is not finite
 
 Review of the first landing
 ---------------------------
