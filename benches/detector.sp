@@ -11,8 +11,9 @@ vlow low 0 0
 xmode high test_mode pin_driver
 xsel low test_sel pin_driver
 
-* -25 dBm available from 50 ohm is 35.57 mV peak EMF, from 10 ns on
-vemf emf 0 dc 0 sin(0 35.57m 1575.42meg 10n)
+* tone from 10 ns on, given as the power available from 50 ohm (-25 dBm is 35.57 mV peak EMF)
+.param tone_dbm=-25
+vemf emf 0 dc 0 sin(0 {sqrt(8 * 50 * 1m * pow(10, tone_dbm / 10))} 1575.42meg 10n)
 rsource emf board 50
 xboard board rf_in board_input
 xdut vdd 0 rf_in rf_out test_mode test_sel test_pin gps_l1_lna

@@ -24,10 +24,11 @@ xsel low test_sel pin_driver
 op
 let i_lna_ma = 1000 * i(v.xdut.xls.vprobe)
 echo "i_lna_ma = $&i_lna_ma"
-noise v(rf_out) vemf lin 5 1565meg 1585meg
+* 5 MHz steps from 1175.42 MHz put the carrier exactly on a point
+noise v(rf_out) vemf lin 161 1175.42meg 1975.42meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat inoise_spectrum
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

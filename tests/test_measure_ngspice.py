@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from gpslna.noise import gain_and_noise_figure, read_noise
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
@@ -45,6 +47,13 @@ def test_noise_figure_of_a_3db_pad(tmp_path, celsius, expected):
     exact = 10 * math.log10(1 + (2 - 1) * (celsius + 273.15) / 290)
     assert exact == pytest.approx(expected, abs=0.005)
     assert figure == pytest.approx(exact, abs=0.02)
+
+
+# half the EMF reaches the pad's matched input, and the pad passes 1/sqrt(2) of it
+def test_gain_over_the_noise_sweep_of_a_3db_pad(tmp_path):
+    run_deck("tpad_noise.sp", tmp_path)
+    gain, _ = gain_and_noise_figure(*read_noise(str(tmp_path)))
+    assert gain == pytest.approx(20 * math.log10(0.5 / math.sqrt(2)), abs=1e-3)
 
 
 def test_sparameters_of_a_unilateral_twoport(tmp_path):

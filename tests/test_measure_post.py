@@ -9,7 +9,8 @@ from gpslna.constants import BOLTZMANN
 
 def write_noise(folder, density):
     frequency = np.geomspace(1e9, 2e9, 11)
-    lines = [" frequency       inoise_spectrum"] + [f" {f:.8e}  {density:.8e} " for f in frequency]
+    lines = [" frequency       inoise_spectrum  onoise_spectrum"]
+    lines += [f" {f:.8e}  {density:.8e}  {10 * density:.8e} " for f in frequency]
     (folder / "noise.dat").write_text("\n".join(lines) + "\n")
 
 

@@ -16,6 +16,6 @@ set wr_singlescale
 set wr_vecnames
 noise v(out) vemf dec 20 1g 2g
 setplot noise1
-wrdata noise.dat inoise_spectrum
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end
