@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic python test signoff contour-check contour-figure clean
 
-all: netlists logic python layout
+all: netlists logic python layout model
 
 # benches' post scripts call python3, which must be the project's environment
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -108,3 +108,28 @@ logic-reset: logic
 
 flow: logic
 	$(PYTHON) logic/flow/run.py
+
+# Verilog-A model of the RF path, compiled for ngspice
+MODEL_OSDI := build/model/gps_l1_lna.osdi
+MODEL_RUNS := build/signoff/gps_l1_lna.sim.model/spec/model
+MODEL_CORNERS ?= tt ss_cold ff_hot
+.PHONY: model model-sweeps model-two-tone
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/gps_l1_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# The model bench fits the model at each corner and leaves model.json in its run folder, which
+# the next corner's run empties, so each corner's sweeps follow its own bench. By hand, never in CI.
+model-sweeps: all
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/gps_l1_lna.toml model --corner $$corner || exit 1; \
+		$(PYTHON) -m gpslna.model sweep $(MODEL_RUNS)/$$corner/model.json --folder build/model || exit 1; \
+	done
+
+# two tones on the extracted transistors at tt beside the model fitted there, two ngspice runs of about 5 minutes
+model-two-tone: all
+	signoff sim signoff/gps_l1_lna.toml model --corner tt
+	$(PYTHON) -m gpslna.model two-tone $(MODEL_RUNS)/tt/model.json --folder build/model

@@ -90,6 +90,63 @@ The decoder has no register, so logic/flow/constraint.sdc times it against a vir
 
 Yosys's own write_spice is not used for the logic's SPICE netlist. It orders each instance's pins as the cell's Verilog or Liberty view declares them (Y A_N B VPWR VGND VPB VNB) rather than as the kit's subcircuits do (A_N B VGND VNB VPB VPWR Y), and leaves the supply pins unconnected, so logic/to_spice.py stays.
 
+Behavioural model
+-----------------
+
+model/gps_l1_lna.va is the macro's RF path from rf_in to rf_out for OpenVAF. The input is a series R, L and C (gm Ls / Cgs and the losses in r_in), the voltage on the C drives a transconductance i = gm v + gm3 v^3 into a parallel R, L and C tank, and a series resistor leads to rf_out. One white noise voltage in series with rf_in sets the noise figure.
+
+The model bench (``python3 -m gpslna.model bench``) fits every parameter at the corner in hand from its own block quantity on the transistors, never by tuning the model's gain. The input impedance comes from .ac with the output loaded by the mixer's 150 fF, fitted over 40 MHz either side of the carrier. The output impedance comes from a copy with the source and board at the input, fitted over 100 MHz either side. gm comes from a third copy with rf_out shorted for RF, and the noise voltage from the transistors' input-referred noise less the board's own. gm3 comes from four single tones at -32, -26, -22 and -18 dBm on the transistors (8 ns of settling and 16 periods each), whose gain against level is fitted with a cubic and a fifth-order term. The compiled model is then run with the same source, board and load, and the gain error is the worst of the AC gain and the four single-tone gains at the carrier. Its IIP3 comes from a two-tone transient on the model (1575 and 1580 MHz at -30 dBm each, a 200 ns window after 20 ns of settling).
+
+.. list-table:: Fitted parameters, extracted cells
+   :header-rows: 1
+
+   * - Corner
+     - r_in (ohm)
+     - c_in (fF)
+     - gm (mS)
+     - gm3 (A/V^3)
+     - r_tank (ohm)
+     - l_tank (nH)
+     - c_tank (fF)
+     - r_out (ohm)
+     - noise (nV/sqrt(Hz))
+   * - tt
+     - 87.2
+     - 387
+     - 18.4
+     - -0.034
+     - 184
+     - 8.03
+     - 999
+     - 37.2
+     - 0.995
+   * - ss_cold
+     - 88.2
+     - 400
+     - 18.6
+     - -0.049
+     - 185
+     - 6.98
+     - 1284
+     - 52.9
+     - 0.975
+   * - ff_hot
+     - 86.8
+     - 374
+     - 19.0
+     - -0.021
+     - 173
+     - 8.65
+     - 823
+     - 29.1
+     - 1.013
+
+l_in fits to zero at every corner, because the macro's reactance rises more slowly than a capacitor's over the band. The split of the output between r_out and the tank is only loosely set by the data (the circuit's RISO is 10 ohm), but the gain depends only on the output impedance and the short-circuit current, which the data fix.
+
+In runs of the bench by hand (``signoff sim ... model``) the gain error was 0.09 dB at tt, 0.11 dB at ss_cold and 0.07 dB at ff_hot, with the model's IIP3 at -2.5, -3.7 and -0.7 dBm. The model's noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise. ``make model-two-tone`` runs two tones on the extracted transistors at tt (1575 and 1580 MHz, 220 ns of tone, reltol 1e-6, vntol 1e-8, 5 ps steps, resampled to 0.5 ps) beside the model. The transistors give an IIP3 of -2.72 dBm at -25 dBm a tone and -2.70 dBm at -20 dBm a tone, against -2.54 and -2.70 dBm from the model, so the model is up to 0.2 dB optimistic. That is 2 dB below the -0.8 dBm that an earlier two-tone estimate of the plan gave, and still 9 dB above the -12 dBm stretch row.
+
+``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -5 dBm give the input 1 dB compression point (-12.1 dBm at tt, -13.3 at ss_cold, -10.3 at ff_hot), and two tones from -40 to -5 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope (-2.47, -3.65 and -0.66 dBm).
+
 Failures met
 ------------
 
@@ -137,6 +194,17 @@ Logic
 - **ORFS's port buffering inserted clkdlybuf4s15_1 delay cells** on the enables. Port buffering is off (DONT_BUFFER_PORTS).
 - **drt::check_drc on the final ODB found nothing** even with a metal slab planted across the die. The violation figure comes from the detailed router's own count, checked against its report.
 - **A planted fault that dropped the inversion of en_det_b did not build**, because Yosys then writes a plain assign, which logic/to_spice.py refuses. The planted logic fault drops the test_mode term of en_det_b instead.
+
+Model
+~~~~~
+
+- **A shunt capacitance at rf_in beside the series R, L and C** fitted the input impedance within 0.1% but gave a 0.46 dB gain error, because the gate voltage became the small difference of two large currents. The plain series R, L and C gives under 0.11 dB.
+- **A series R, L and C fitted over 200 MHz wanted a negative L** and missed by 2%. L is bounded at zero and the input is fitted over 80 MHz.
+- **The compression at ss_cold was not cubic at -15 dBm** (the fit missed a level by 0.17%) because of the fifth-order term. The tones moved down to -32 to -18 dBm and the fit carries a fifth-order term beside the cubic.
+- **The model's products at -40 dBm read 0.1 dB high** at reltol 1e-6 and 5 ps steps. The model's own decks run at reltol 1e-7, vntol 1e-10 and 2 ps steps.
+- **pre_osdi in a .spiceinit is no command** in ngspice 45. The .spiceinit of the model's runs loads it with the plain ``osdi`` command.
+- **ngspice refused amplitudes written as np.float64(...)**. Every number is converted with float() before it is written into a deck.
+- **signoff sim empties its run folder**, so a second corner's run removed the first corner's fitted parameters. make model-sweeps sweeps each corner right after its own bench.
 
 Testbenches and tools
 ~~~~~~~~~~~~~~~~~~~~~
