@@ -109,6 +109,17 @@ logic-reset: logic
 flow: logic
 	$(PYTHON) logic/flow/run.py
 
+# datasheet figures and table from the whole sign-off run, the model's sweeps and a detector sweep of
+# its own; RUN names the run in every caption (git describe of the checked-out commit if not given)
+.PHONY: datasheet touchstone
+datasheet: all
+	$(PYTHON) doc/datasheet.py sweep
+	$(PYTHON) doc/datasheet.py write --run "$(RUN)"
+
+# the macro's two-port with its pad at each corner's own supply and temperature, for system designers
+touchstone: all
+	$(PYTHON) doc/datasheet.py touchstone --run "$(RUN)"
+
 # Verilog-A model of the RF path, compiled for ngspice
 MODEL_OSDI := build/model/gps_l1_lna.osdi
 MODEL_RUNS := build/signoff/gps_l1_lna.sim.model/spec/model
