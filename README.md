@@ -59,7 +59,7 @@ The noise figure leaves out M1's own gate resistance, which the kit's model does
 
 ## Getting started
 
-The project needs `signoff` (the sign-off command, installed on the machine with ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang and the sky130A PDK under $PDK_ROOT, which must be set). Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by make into build/venv.
+The project needs `signoff` (the sign-off command), installed on the machine with ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, OpenVAF, Icarus Verilog, the stock OpenROAD flow under $FLOW_HOME and the sky130A PDK under $PDK_ROOT, which must both be set. Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by make into build/venv.
 
 ```
 make test      # builds the netlists, the logic, the layouts and the Python package, then runs the tests
@@ -68,7 +68,7 @@ make signoff   # builds, then signoff run on every configuration in signoff/
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 353 s and 377 s in two runs on 2026-12-23, of which the tests took 19 s and the models configuration's simulations about 4.5 min, with the three drawn cells extracted.
 
-While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice, and `make contour-figure` redraws doc/figures/contour.png. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst (by hand, never in CI).
+While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice, and `make contour-figure` redraws doc/figures/contour.png. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst. `make model-sweeps` fits the Verilog-A model at each corner and sweeps its compression and two-tone products, and `make model-two-tone` runs one two-tone transient on the extracted transistors at tt beside the model. `make datasheet` draws the datasheet's figures and table from a whole sign-off run and those sweeps, and `make touchstone` writes the macro's two-port at each corner into build/touchstone. `make flow`, `make logic-bench` and `make logic-reset` run the logic's flow and benches as signoff does. These targets are run by hand, never in CI.
 
 ## Layout of the repository
 
@@ -77,10 +77,13 @@ While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner 
 | xschem | leaf cells: lna_core, cgm_bias, bias_mirror, env_detector, test_mux |
 | layout | Magic scripts of the drawn cells (lna_core, bias_mirror, env_detector) and the KLayout picture script |
 | spice | the top level gps_l1_lna and the lumped inductor model |
-| rtl, logic | mode_logic in SystemVerilog, its Yosys script and the SPICE writer |
+| rtl, logic | mode_logic in SystemVerilog, its Yosys script, the SPICE writer, its Icarus benches (logic/tb) and its stock-flow configuration and script (logic/flow) |
+| model | the Verilog-A model of the RF path, compiled by OpenVAF |
 | benches | ngspice testbenches, one a row group, the block benches of the drawn cells, and the board fixture |
-| src/gpslna | measurements that the benches' post scripts run |
+| src/gpslna | measurements that the benches' post scripts run, and the model's fitting bench and sweeps (src/gpslna/model) |
 | design | contour-method sizing script, its characterisation and check decks, and the crossings configuration |
 | signoff | the models configuration of the macro, the locked limits, one analog configuration a drawn cell, and the pending list |
 | tests | measurement and script tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc | design notes, review table, crossings and figures |
+| doc | datasheet with its generator, design notes, review table, crossings and figures |
+
+The project is licensed under the Apache License 2.0 (LICENSE).
