@@ -12,8 +12,10 @@ from ..tables import MeasurementError
 from . import decks, fit
 from .bench import TWO_TONE_HZ, tone_gain, tone_stop, two_tone_deck, two_tone_products
 
-SINGLE_TONE_DBM = tuple(np.arange(-40.0, -4.75, 0.5))
-TWO_TONE_DBM = tuple(np.arange(-40.0, -4.5, 1.0))
+# A cubic transconductance folds back past its peak output, which the transistors do not.
+# At tt a single tone peaks near -7 dBm and each of two tones near -12 dBm, so the sweeps stop there.
+SINGLE_TONE_DBM = tuple(np.arange(-40.0, -7.75, 0.5))
+TWO_TONE_DBM = tuple(np.arange(-40.0, -11.5, 1.0))
 TRANSISTOR_TWO_TONE_DBM = (-25.0, -20.0)
 
 # the products of the lowest two levels must rise 3 dB per dB, or they sit in the numerical floor
