@@ -43,6 +43,14 @@ DETECTOR_ROW_DBM = -25
 DETECTOR_SWEEP_SLACK = 0.01
 MODEL_BENCH = "model"
 
+# rows of the mode logic: benches with no process corner, so each names its own conditions and source
+LOGIC_BENCHES = {
+    "logic_bench": ("every input pair in Icarus, RTL and gate-level netlist", "RTL and gates"),
+    "logic_reset": ("gate-level netlist in Icarus, inputs unknown, then test_mode low", "gates"),
+    "flow": ("routed on sky130hd, ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 10 ns virtual clock",
+             "routed layout"),
+}
+
 EXTRACTED = "extracted"
 SOURCE_TEXT = {
     EXTRACTED: "extracted lna_core, bias_mirror and env_detector (capacitance only), the rest on schematics",
@@ -715,7 +723,14 @@ def characteristics(config, whole, model):
         numbers = [value * scale for value in points.values()]
         typical = [value * scale for point, value in points.items() if point.typical]
         spread = len(numbers) > 1 or not typical
-        source = "model" if first["figure"].split(".")[0] == MODEL_BENCH else whole["source"]
+        bench = first["figure"].split(".")[0]
+        if bench in LOGIC_BENCHES:
+            conditions, source = LOGIC_BENCHES[bench]
+            value = f"{numbers[0]:g}" if unit == "" else number(numbers[0], unit)
+            table.append({"label": label, "names": names, "conditions": conditions, "min": "", "typ": value,
+                          "max": "", "unit": unit, "limit": limit_text(group["rows"], unit), "source": source})
+            continue
+        source = "model" if bench == MODEL_BENCH else whole["source"]
         table.append({"label": label, "names": names, "conditions": conditions_text(points, corners),
                       "min": number(min(numbers), unit) if spread else "",
                       "typ": number(typical[0], unit) if typical else "",
@@ -756,7 +771,8 @@ def table_lines(config, whole, model, detector, run):
         f"Run: {run}. The whole sign-off run ended SIGNOFF {whole['report']['verdict']}. Rows marked "
         f"{EXTRACTED} were simulated with {SOURCE_TEXT[EXTRACTED]}. Rows marked model come from the "
         f"Verilog-A model, and P1dB (with IIP3, where the run has not measured it) from the model's sweep at "
-        f"{model['corner']}. Typical is tt at 27 C and 1.8 V where the run has that point, and min and max span "
+        f"{model['corner']}. The mode logic's rows come from Icarus on its RTL and gate-level netlist and from "
+        "the stock OpenROAD flow's routed layout, and have no process corner. Typical is tt at 27 C and 1.8 V where the run has that point, and min and max span "
         "every point of the row.",
         "",
         ".. list-table:: Corners",
