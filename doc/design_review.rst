@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a worked failing case, and the plan was changed as the fix column says. Findings whose part is not built yet say so. R11 onward come from the review of the first landing, below.
+The architecture was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a worked failing case, and the plan was changed as the fix column says. R11 onward come from the review of the first landing, below.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,5 @@ The first whole circuit was simulated and read again against the plan, and the p
      - medium
      - Lload is 9.9 nH, tuned by a 17.7 x 17.7 um MIM in lna_core.
      - gain rows at every corner
+
+The second round also found an IIP3 of -0.8 dBm at tt from a transistor two-tone and judged it sound. On the extracted cells, ``make model-two-tone`` reads -2.7 dBm (1575 and 1580 MHz at -25 and -20 dBm a tone, reltol 1e-6), 9 dB above the -12 dBm stretch row, and the Verilog-A model, which the iip3 row reads, gives -2.5 dBm there.

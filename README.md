@@ -18,7 +18,7 @@ M1 (302 um in 151 fingers of 2 um) runs at 2.3 mA, sized by the contour method a
 
 ## Results
 
-From the run of `signoff run signoff/gps_l1_lna.toml` that CI made in a clean clone on 2026-12-23, which ended SIGNOFF OPEN (its spec/table.md). lna_core, bias_mirror and env_detector were simulated from their extracted layouts (capacitance only), cgm_bias, test_mux and mode_logic from their schematics. signoff's own table words every row "met on the schematic", but its notes list only those three cells as schematic. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and over both ends of temperature, and of supply for the gain rows, where the row asks.
+From the run of `signoff run` on every configuration that CI made in a clean clone on commit 18f9f37 (2026-12-23, its spec/table.md and report.json). The models configuration, signoff/gps_l1_lna.toml, ended SIGNOFF PASS with every row met and all four planted faults caught, and each of the three analog configurations ended SIGNOFF PASS. lna_core, bias_mirror and env_detector were simulated from their extracted layouts (capacitance only), cgm_bias, test_mux and mode_logic from their schematics. signoff's own table words every transistor row "met on the schematic", but its notes list only those three cells as schematic. Each row is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low), and over both ends of temperature, and of supply for the gain rows, where the row asks. doc/datasheet.rst gives min, typical and max for each row, with its figures.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,13 +35,22 @@ From the run of `signoff run signoff/gps_l1_lna.toml` that CI made in a clean cl
 | Bias settling after a 10 us ramp | at most 20 us | 8.81 us | ss_cold | 7.85 to 8.81 us | extracted | met |
 | Whole circuit, transient gain, typical | at least 14 dB | 15.34 dB | tt | | extracted | met |
 | Whole circuit, transient gain, every corner | at least 14 dB | 15.14 dB | ff_hot | 15.14 to 15.34 dB | extracted | met |
+| Model gain against the transistors | at most 1 dB | 0.11 dB | ss_cold | 0.07 to 0.11 dB | model against extracted | met |
+| IIP3 (stretch) | at least -12 dBm | -3.69 dBm | ss_cold | -3.69 to -0.67 dBm | model | met |
+| Model's own gain (project row) | at least 14 dB | 15.11 dB | ff_hot | 15.11 to 15.29 dB | model | met |
+| Model's own noise figure (project row) | at most 5 dB | 2.20 dB | ff_hot | 1.97 to 2.20 dB | model | met |
+| Logic bench failures, RTL and gates | 0 | 0 | | | RTL and gate-level, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | | gate-level, Icarus | met |
+| Routing violations of the stock flow | 0 | 0 | | | routed layout | met |
+| Worst setup slack, slow Liberty (ss, 1.60 V, -40 C), 5% derate | at least 0 ns | 5.25 ns | | | routed layout | met |
+| Worst setup slack, fast Liberty (ff, 1.95 V, -40 C), 5% derate | at least 0 ns | 5.78 ns | | | routed layout | met |
 | M1 current, mismatch sigma over mean (project row) | at most 5% | 4.4% | ss_cold | 3.2 to 4.4% | extracted | met |
 | Test copy, mismatch sigma over mean (project row) | at most 5% | 3.0% | ss_cold | 2.1 to 3.0% | extracted | met |
 | vcas window (project row) | 1.10 to 1.45 V | 1.167 V | ff_hot, -20 C, 1.62 V | 1.167 to 1.318 V | extracted | met |
-| Model gain error, IIP3 (stretch) | | | | | | not built |
-| Logic bench, reset test, flow and slack | | | | | | not built |
 
-Both planted faults are caught in that run: the start-up injector disconnected (startup row) and a metal2 slab shorting RGS in the lna_core layout (mu row). The three drawn blocks each end SIGNOFF PASS in their own configuration (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and one row on the block alone). The rows still open are listed with their reasons in signoff/pending, which CI prints.
+The four planted faults are each caught in that run: the start-up injector disconnected (startup row, 30 us at tt), a metal2 slab shorting RGS in the lna_core layout (mu row, -1.39), Lload entered as 99 nH (the model's own gain, 8.3 dB at ss_cold) and en_det_b decoded without test_mode (logic bench, 96 failures). The three drawn blocks each end SIGNOFF PASS in their own configuration (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and one row on the block alone). signoff/pending, which CI prints, is empty.
+
+The Verilog-A model (model/gps_l1_lna.va) is fitted at each corner from separate block runs on the extracted transistors and run beside them by the model bench. Its input 1 dB compression point is -12.1 dBm at tt (`make model-sweeps`), and a two-tone transient on the extracted transistors at tt gives an IIP3 of -2.7 dBm against -2.5 dBm from the model (`make model-two-tone`).
 
 The noise figure leaves out M1's own gate resistance, which the kit's model does not carry and capacitance-only extraction does not see. With every finger contacted at both ends it is estimated at 0.86 ohm (one 152 ohm poly contact at each end of each finger), under 0.01 dB of NF. The poly contacts of RGS (about 5 ohm) are not in the extracted netlist either, but the contour script counts them.
 
@@ -66,7 +75,7 @@ make test      # builds the netlists, the logic, the layouts and the Python pack
 make signoff   # builds, then signoff run on every configuration in signoff/
 ```
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 353 s and 377 s in two runs on 2026-12-23, of which the tests took 19 s and the models configuration's simulations about 4.5 min, with the three drawn cells extracted.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 450 s on commit 18f9f37, of which the tests took 24 s, the models configuration's rows 296 s and its four faults 82 s, with the three drawn cells extracted.
 
 While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice, and `make contour-figure` redraws doc/figures/contour.png. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst. `make model-sweeps` fits the Verilog-A model at each corner and sweeps its compression and two-tone products, and `make model-two-tone` runs one two-tone transient on the extracted transistors at tt beside the model. `make datasheet` draws the datasheet's figures and table from a whole sign-off run and those sweeps, and `make touchstone` writes the macro's two-port at each corner into build/touchstone. `make flow`, `make logic-bench` and `make logic-reset` run the logic's flow and benches as signoff does. These targets are run by hand, never in CI.
 
