@@ -31,6 +31,15 @@ def check_values(values, length, name):
     return values
 
 
+def check_steps(time, period, steps_per_period):
+    """Fail when a transient record's time steps are too coarse for a tone of the given period."""
+    largest = float(np.max(np.diff(time))) if len(time) > 1 else math.inf
+    if largest > period / steps_per_period:
+        raise MeasurementError(
+            f"tone record has a step of {largest * 1e12:.4g} ps, more than a "
+            f"{steps_per_period}th of the {period * 1e12:.4g} ps period")
+
+
 def read_table(path, columns=None):
     """Return the names and the rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     label = os.path.basename(path)

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .constants import CARRIER_HZ, GRID_POINTS_PER_PERIOD, MIN_STEPS_PER_PERIOD, TONE_WINDOW_S
-from .tables import MeasurementError, check_scale, check_values, read_table
+from .tables import MeasurementError, check_scale, check_steps, check_values, read_table
 
 
 def tone_amplitude(time, signal, frequency=CARRIER_HZ, window=TONE_WINDOW_S):
@@ -27,11 +27,7 @@ def tone_amplitude(time, signal, frequency=CARRIER_HZ, window=TONE_WINDOW_S):
     # the sample at or before the window start keeps the spline inside the data
     first = int(np.searchsorted(time, start, side="right")) - 1
     time, signal = time[first:], signal[first:]
-    period = 1 / frequency
-    if np.max(np.diff(time)) > period / MIN_STEPS_PER_PERIOD:
-        raise MeasurementError(
-            f"tone record has a step of {np.max(np.diff(time)) * 1e12:.4g} ps, more than a "
-            f"{MIN_STEPS_PER_PERIOD}th of the {period * 1e12:.4g} ps period")
+    check_steps(time, 1 / frequency, MIN_STEPS_PER_PERIOD)
 
     count = math.ceil(window * frequency * GRID_POINTS_PER_PERIOD) + 1
     grid = np.linspace(start, end, count)

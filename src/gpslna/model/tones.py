@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from ..constants import MIN_STEPS_PER_PERIOD
-from ..tables import MeasurementError, check_scale, check_values
+from ..tables import MeasurementError, check_scale, check_steps, check_values
 
 GRID_STEP_S = 0.5e-12
 CYCLE_SLACK = 1e-6
@@ -41,12 +41,7 @@ def phasors(time, signal, frequencies, start, stop, grid_step=GRID_STEP_S):
     # the record's steps inside the window must resolve the highest tone
     first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
     last = min(int(np.searchsorted(time, stop, side="left")), time.size - 1)
-    largest = float(np.max(np.diff(time[first:last + 1]))) if last > first else window
-    shortest = 1 / max(frequencies)
-    if largest > shortest / MIN_STEPS_PER_PERIOD:
-        raise MeasurementError(
-            f"tone record has a step of {largest * 1e12:.4g} ps, more than a {MIN_STEPS_PER_PERIOD}th "
-            f"of the {shortest * 1e12:.4g} ps period")
+    check_steps(time[first:last + 1], 1 / max(frequencies), MIN_STEPS_PER_PERIOD)
 
     count = math.ceil(window / grid_step)
     grid = start + np.arange(count) * (window / count)
