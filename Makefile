@@ -112,7 +112,7 @@ flow: logic
 # datasheet figures and table from the whole sign-off run, the model's sweeps and a detector sweep of
 # its own; RUN names the run in every caption (git describe of the checked-out commit if not given)
 .PHONY: datasheet touchstone
-datasheet: all
+datasheet: all layout-figures
 	$(PYTHON) doc/datasheet.py sweep
 	$(PYTHON) doc/datasheet.py write --run "$(RUN)"
 

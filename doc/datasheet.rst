@@ -152,6 +152,23 @@ Every figure is drawn by ``make datasheet`` and names its source and its run und
 
    Fundamental and larger third-order product at rf_out against the available power of each of two tones, from the Verilog-A model at tt. rf_out drives 150 fF rather than 50 ohm, so each output is given as the power its peak voltage would deliver into 50 ohm. The dotted lines extrapolate the small-signal gain and the third-order slope to the input intercept point, and the dashed line marks the input 1 dB compression point of a single tone. The model's transconductance is a cubic, which folds back past its peak output where the transistors do not, so the sweep stops at -12 dBm a tone, near that peak.
 
+Layout
+------
+
+lna_core, bias_mirror and env_detector are drawn in Magic with the kit's own device generators. The pictures are drawn by ``make datasheet`` (through ``make layout-figures``) from the GDS that the layout scripts write, not from a simulation. cgm_bias, test_mux and mode_logic are simulated on their schematics.
+
+.. figure:: figures/lna_core_layout.png
+
+   lna_core, 131 x 72 um. M1 (151 fingers of 2 um, contacted at both ends) lies under its cascode M2, with the DC block CB at the left, the four cascode-gate MIMs along the top, and RL, RISO and the tank MIM above M2.
+
+.. figure:: figures/bias_mirror_layout.png
+
+   bias_mirror, 62.5 x 62.7 um. The PMOS units sit in six rows, symmetric about both axes, with dummies at each end, and the replica of M1 and its cascode are interdigitated in one row.
+
+.. figure:: figures/env_detector_layout.png
+
+   env_detector, 31 x 35 um. The four sinks sit side by side with dummies, and the follower has its own guard ring.
+
 Two-port S-parameters
 ---------------------
 
