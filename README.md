@@ -75,7 +75,7 @@ make test      # builds the netlists, the logic, the layouts and the Python pack
 make signoff   # builds, then signoff run on every configuration in signoff/
 ```
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 450 s on commit 18f9f37, of which the tests took 24 s, the models configuration's rows 296 s and its four faults 82 s, with the three drawn cells extracted.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 450 s on commit 18f9f37 and 440 s on 4bbbdb5, which gave the same spec/table.md. On 18f9f37 the tests took 24 s, the models configuration's rows 296 s and its four faults 82 s, with the three drawn cells extracted.
 
 While working on one bench, `signoff sim signoff/gps_l1_lna.toml BENCH --corner tt` runs that bench alone. `make contour-check` prints the contour method's design point and the same point simulated in ngspice, and `make contour-figure` redraws doc/figures/contour.png. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst. `make model-sweeps` fits the Verilog-A model at each corner and sweeps its compression and two-tone products, and `make model-two-tone` runs one two-tone transient on the extracted transistors at tt beside the model. `make datasheet` draws the datasheet's figures and table from a whole sign-off run and those sweeps, and `make touchstone` writes the macro's two-port at each corner into build/touchstone. `make flow`, `make logic-bench` and `make logic-reset` run the logic's flow and benches as signoff does. These targets are run by hand, never in CI.
 
