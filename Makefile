@@ -4,12 +4,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 export PDK_ROOT
+SHELL := /bin/bash
 PDK ?= sky130A
 HOST_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := lna_core cgm_bias bias_mirror env_detector test_mux
+CELLS := lna_core esd_rf cgm_bias bias_mirror env_detector test_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic python test signoff contour-check contour-figure clean
@@ -35,7 +36,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 .PHONY: layout layout-figures
 
-layout: build/layout/env_detector.gds build/layout/lna_core.gds build/layout/bias_mirror.gds
+layout: build/layout/env_detector.gds build/layout/lna_core.gds build/layout/bias_mirror.gds build/layout/esd_rf.gds
 
 # Magic goes on to its prompt after a script error, so stdin is closed and the GDS must be new
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -44,7 +45,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@ || { tail -n 20 $(@D)/$*.log; exit 1; }
 
-layout-figures: doc/figures/env_detector_layout.png doc/figures/lna_core_layout.png doc/figures/bias_mirror_layout.png
+layout-figures: doc/figures/env_detector_layout.png doc/figures/lna_core_layout.png doc/figures/bias_mirror_layout.png doc/figures/esd_rf_layout.png
 
 doc/figures/%_layout.png: build/layout/%.gds layout/figure.py
 	klayout -zz -r layout/figure.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYOUT_LYP)
@@ -70,26 +71,50 @@ test: all
 # every configuration in signoff/ (the locked limits file is included, not run)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# pipefail, so that a failed run is caught by its own status and not only by its last line
 signoff: all
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	@set -o pipefail; status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
+# One bench at one corner in the project's environment, while designing:
+# make sim BENCH=gain CORNER=tt (CONFIG and SIMFLAGS, such as --schematic, are optional)
+CONFIG ?= signoff/gps_l1_lna.toml
+CORNER ?= tt
+.PHONY: sim rerun
+sim: all
+	@test -n "$(BENCH)" || { echo "make sim: name a bench, for example make sim BENCH=gain" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIMFLAGS)
+
+# One run folder of signoff sim or signoff run, simulated again by plain ngspice with the project's
+# .spiceinit, its figures printed beside the ones signoff logged there:
+# make rerun RUN=build/signoff/gps_l1_lna.sim.noise/spec/noise/tt
+rerun:
+	@test -f "$(RUN)/run.sp" || { echo "make rerun: RUN must name a run folder that holds run.sp" >&2; exit 2; }
+	@rm -rf build/rerun && mkdir -p build/rerun && cp $(RUN)/run.sp $(RUN)/cells.spice .spiceinit build/rerun/
+	@cd build/rerun && ngspice -b run.sp > run.log 2>&1; status=$$?; \
+		echo "signoff:"; grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $(abspath $(RUN))/run.log; \
+		echo "by hand:"; grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' run.log; exit $$status
+
 clean:
 	rm -rf build
 
-# contour method's least-current point in ngspice, printed beside the script's prediction
+# The product's point in ngspice, printed beside the script's prediction: M1 held at its drawn
+# 151 fingers and 2.3 mA, with the match, RL and the tuning MIM sized by the script
+CONTOUR_IDS ?= 2.3e-3
+CONTOUR_FINGERS ?= 151
+
 contour-check: python
 	@mkdir -p build/contour
-	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/contour/.spiceinit
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --plot none --point build/contour/point.spice
+	cp .spiceinit build/contour/.spiceinit
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --ids $(CONTOUR_IDS) --fingers $(CONTOUR_FINGERS) --plot none --point build/contour/point.spice
 	cd build/contour && PDK_ROOT=$(PDK_ROOT) ngspice -b $(abspath design/contour_check.sp) > check.log 2>&1; \
 		status=$$?; grep -E '^(ngspice|script|difference|contour-check):' check.log; exit $$status
 
 # the contour figure, drawn from the script's equations on the characterisation
 contour-figure: python
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --plot doc/figures/contour.png > /dev/null
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) design/contour.py --ids $(CONTOUR_IDS) --fingers $(CONTOUR_FINGERS) --plot doc/figures/contour.png > /dev/null
 
 # shortest benches at the crossings of the specification's ranges, by hand and never in CI
 .PHONY: crossings
@@ -144,3 +169,10 @@ model-sweeps: all
 model-two-tone: all
 	signoff sim signoff/gps_l1_lna.toml model --corner tt
 	$(PYTHON) -m gpslna.model two-tone $(MODEL_RUNS)/tt/model.json --folder build/model
+
+# lna_core and a drawn esd_rf with Magic's wire resistance beside capacitance only: the resistance of
+# each RF path, and gain and noise figure at tt and at ff_hot, -20 C, 1.62 V. By hand, never in CI;
+# 10 to 30 minutes on two cores.
+.PHONY: rc-check
+rc-check: all
+	$(PYTHON) design/rc_check.py run -j 2

@@ -16,7 +16,8 @@ xsel low test_sel pin_driver
 vemf emf 0 dc 0 sin(0 {sqrt(8 * 50 * 1m * pow(10, tone_dbm / 10))} 1575.42meg 10n)
 rsource emf board 50
 xboard board rf_in board_input
-xdut vdd 0 rf_in rf_out test_mode test_sel test_pin gps_l1_lna
+xdut vdd 0 gnd_rf rf_in rf_out test_mode test_sel test_pin gps_l1_lna
+xreturn gnd_rf rf_return
 
 * mixer input and tester (meter with 10 pF)
 cmixer rf_out 0 150f

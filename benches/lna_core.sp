@@ -26,13 +26,15 @@ xrep7 replica bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 vcascode cascode 0 1.25
 rcascode cascode vcas 10k
 
-* 50 ohm source, Lg and the pad
+* 50 ohm source, Lg and the pad, with the ESD diodes' capacitance at the pad
 vemf emf 0 dc 0 ac 1
 rsource emf board 50
 xboard board rf_in board_input
+cesd rf_in 0 100f
 
 xdut vdd 0 rf_in rf_out tank src bias vcas lna_core
-xls src 0 lumped_inductor l=3.96n q=8
+xls src gnd_rf lumped_inductor l=3.275n q=8
+xreturn gnd_rf rf_return
 xlload vdd tank lumped_inductor l=9.9n q=8
 
 * mixer and detector inputs

@@ -16,7 +16,8 @@ xsel vdd test_sel pin_driver
 vemf emf 0 dc 0
 rsource emf board 50
 xboard board rf_in board_input
-xdut vdd 0 rf_in rf_out test_mode test_sel dut_pin gps_l1_lna
+xdut vdd 0 gnd_rf rf_in rf_out test_mode test_sel dut_pin gps_l1_lna
+xreturn gnd_rf rf_return
 cmixer rf_out 0 150f
 
 * The copy is read where it leaves the macro. The tester source's own current

@@ -22,7 +22,8 @@ vemf emf 0 pwl(
 + r=0 td=25u)
 rsource emf board 50
 xboard board rf_in board_input
-xdut vdd 0 rf_in rf_out test_mode test_sel test_pin gps_l1_lna
+xdut vdd 0 gnd_rf rf_in rf_out test_mode test_sel test_pin gps_l1_lna
+xreturn gnd_rf rf_return
 
 * mixer input and tester (meter with 10 pF)
 cmixer rf_out 0 150f

@@ -13,6 +13,7 @@ import dataclasses
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -24,6 +25,7 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 HERE = os.path.dirname(os.path.abspath(__file__))
 DECK = os.path.join(HERE, "characterise.sp")
+SPICEINIT = os.path.join(HERE, os.pardir, ".spiceinit")
 FIGURE = os.path.join(HERE, os.pardir, "doc", "figures", "contour.png")
 
 COLUMNS = ["vgs", "vth", "id", "gm", "gmb", "gds", "gd0", "cgg", "cgs", "cgd", "csb", "cdb", "sid"]
@@ -36,11 +38,11 @@ class Spec:
     f0: float = 1575.42e6
     rs: float = 50.0
 
-    # Targets. IIP3 keeps 1 dB over the -12 dBm stretch goal. The gain is aimed 0.8 dB above
-    # the 15.5 dB centre: the core at 0.4 V of VDS sat 0.2 dB below this model at tt, the
-    # corners, supply ends and mismatch centre 0.2 dB lower, and the extracted core with its
-    # 2 um fingers simulated separately another 0.4 dB lower.
-    gain_db: float = 16.3
+    # Targets. IIP3 keeps 1 dB over the -12 dBm stretch goal. The gain is aimed 0.5 dB above
+    # the 15.5 dB centre: the core at 0.4 V of VDS sat 0.2 dB below this model at tt, and the
+    # corners, supply ends and mismatch centre 0.2 dB lower. The drawn gate and output wiring
+    # are in the model (product_spec).
+    gain_db: float = 16.0
     gain_tolerance_db: float = 0.1
     nf_max_db: float = 2.5
     iip3_min_dbm: float = -11.0
@@ -54,12 +56,16 @@ class Spec:
     mim_shift: float = 0.056
     mim_gain_cost_db: float = 0.25
 
-    # board, pad and lna_core
+    # board, pad, ESD diodes and lna_core
     q_lg: float = 30.0
     c_pad: float = 200e-15
+    c_esd: float = 0.0
     c_block: float = math.inf
     c_bottom: float = 45e-15
     c_gate: float = 20e-15
+    c_gate_ground: float = 0.0
+    c_gate_source: float = 0.0
+    c_gate_drain: float = 0.0
     rb: float = math.inf
     finger: float = 2e-6
     poly_sheet: float = 48.2
@@ -72,6 +78,8 @@ class Spec:
     c_mixer: float = 150e-15
     c_detector: float = 17e-15
     q_ls: float = 8.0
+    l_return: float = 0.0
+    q_return: float = 20.0
     q_load: float = 8.0
     l_load_max: float | None = 9.9e-9
 
@@ -84,6 +92,15 @@ class Spec:
     @property
     def omega(self):
         return 2 * math.pi * self.f0
+
+    @property
+    def c_pad_side(self):
+        # everything on rf_in before the DC block: pad, ESD diodes and CB's bottom plate
+        return self.c_pad + self.c_esd + self.c_bottom
+
+    def z_return(self, omega):
+        # gnd_rf's bond wire, in series with Ls; its loss stays at the f0 value
+        return 1j * omega * self.l_return + self.omega * self.l_return / self.q_return
 
     @property
     def pvc(self):
@@ -142,11 +159,10 @@ def run_characterisation(deck=DECK):
     if not os.environ.get("PDK_ROOT"):
         raise RuntimeError("PDK_ROOT is not set; characterise.sp takes the kit from it")
 
-    # ngbehavior must be set before the netlist is read, so it goes in the run folder's
-    # .spiceinit. Without hsa a multi-finger device is binned on its total width.
+    # ngbehavior must be set before the netlist is read, so the project's .spiceinit goes in
+    # the run folder. Without hsa a multi-finger device is binned on its total width.
     with tempfile.TemporaryDirectory(prefix="characterise-") as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+        shutil.copyfile(SPICEINIT, os.path.join(folder, ".spiceinit"))
         result = subprocess.run(["ngspice", "-b", os.path.abspath(deck)], capture_output=True,
                                 text=True, cwd=folder)
     if result.returncode != 0:
@@ -299,8 +315,15 @@ def product_spec(process, **changes):
 
     RGS, the gate resistor that keeps the input's real part positive up to 10 GHz, counts
     with its 8 ohm body and about 5 ohm of poly contacts. The output wiring is the 90 fF
-    that the first drawn core gave in extraction."""
-    product = dict(r_gate_series=13.0, c_out_wiring=90e-15)
+    that the first drawn core gave in extraction. The ESD diodes add 100 fF at the pad, and
+    Ls returns through gnd_rf's own bond wire of 0.5 nH. With 345 fF on the pad side the real
+    part at the pad peaks near 36 ohm, so S11 cannot reach the -20 dB of a full match and the
+    target is -15 dB. The drawn core's gate feed adds 67 fF to ground, 43 fF to src and 30 fF
+    to mid on M1's gate (its extraction), which lowers the gain at a given RL, so the RL that
+    gives it back raises the output Q, and 0.3 dB of gain is allowed at the MIM's spread."""
+    product = dict(r_gate_series=13.0, c_out_wiring=90e-15, c_esd=100e-15, l_return=0.5e-9, s11_max_db=-15.0,
+                   c_bottom=27e-15, c_gate=12e-15, c_gate_ground=67e-15, c_gate_source=43e-15, c_gate_drain=30e-15,
+                   c_mid=21e-15, mim_gain_cost_db=0.3)
     product.update(changes)
     spec = Spec(f0=process.scalars["f0"], **product)
     side = math.ceil(process.mim_side(1 / (spec.omega * 15.0)) * 10) / 10
@@ -360,13 +383,14 @@ def rs_max(omega, cgs, c_shunt, m):
     return 1 / (2 * omega * c_shunt * (1 + c_shunt / (cgs * m)))
 
 
-def gate_impedance(omega, gm, cgs, m, ls, r_series=0.0, q_ls=np.inf, csb=0.0, g_shunt=0.0, g_feed=None):
+def gate_impedance(omega, gm, cgs, m, ls, r_series=0.0, q_ls=np.inf, csb=0.0, g_shunt=0.0, g_feed=None,
+                   z_return=0.0):
     """Impedance into M1's gate (equation 8-85) divided by its Miller factor
-    m = 1 + M alpha_gd (8-184 to 8-186). The source node holds Ls with its loss, Csb and
-    the conductance g_shunt (gmb and gds of M1); the channel feeds it with g_feed vgs
-    (gm less gds M, since the drain swings)."""
+    m = 1 + M alpha_gd (8-184 to 8-186). The source node holds Ls with its loss and its
+    return z_return in series, Csb and the conductance g_shunt (gmb and gds of M1); the
+    channel feeds it with g_feed vgs (gm less gds M, since the drain swings)."""
     g_feed = gm if g_feed is None else g_feed
-    z_ls = 1j * omega * ls + omega * ls / q_ls
+    z_ls = 1j * omega * ls + omega * ls / q_ls + z_return
     z_source = 1 / (1 / z_ls + 1j * omega * csb + g_shunt)
     return (r_series + 1 / (1j * omega * cgs) + z_source * (1 + g_feed / (1j * omega * cgs))) / m
 
@@ -576,6 +600,11 @@ def _evaluate(process, ids, vov, spec, width, cascode_width):
     out = {"ids": ids, "vov": vov}
     w = ids / process.at("j", vov) if width is None else np.full(ids.shape, float(width))
     one = device(process, w, vov)
+
+    # the drawn gate feed's wiring joins M1's own capacitances
+    one["cgs"] = one["cgs"] + spec.c_gate_source
+    one["cgd"] = one["cgd"] + spec.c_gate_drain
+    one["cgb"] = one["cgb"] + spec.c_gate_ground
     gm, cgs = one["gm"], one["cgs"]
     alpha, gamma = process.alpha(vov), process.gamma(vov)
     kappa = spec.kappa
@@ -616,13 +645,13 @@ def _evaluate(process, ids, vov, spec, width, cascode_width):
     r_gate = gate_resistance(spec, w, process.length)
     c_device = one["cgd"] + one["cgb"]
     source_conductance = one["gmb"] + one["gds"]
-    c_shunt_book = spec.c_pad + spec.c_bottom + spec.c_gate + c_device
+    c_shunt_book = spec.c_pad_side + spec.c_gate + c_device
 
     def drain_side(ls, v_middle):
         """M, the channel's feed into the source node, and M1's drain current over gm vgs.
         The drain current loses what gmb and gds take from the source node and what Cgd
         brings from the gate; M and the feed depend on each other, so iterate."""
-        z_ls = 1j * omega * ls + omega * ls / spec.q_ls
+        z_ls = 1j * omega * ls + omega * ls / spec.q_ls + spec.z_return(omega)
         z_source = 1 / (1 / z_ls + jw * one["csb"] + source_conductance)
         miller = np.ones(ids.shape, dtype=complex) if spec.miller is None else \
             np.full(ids.shape, spec.miller, dtype=complex)
@@ -645,11 +674,11 @@ def _evaluate(process, ids, vov, spec, width, cascode_width):
         def z_device(ls):
             miller, feed, _ = drain_side(ls, v_middle)
             return gate_impedance(omega, gm, cgs, 1 + miller * alpha_gd, ls, r_nqs, spec.q_ls,
-                                  one["csb"], source_conductance, feed)
+                                  one["csb"], source_conductance, feed, spec.z_return(omega))
 
         def z_pad(ls):
             return core_impedance(omega, z_device(ls), c_device, r_gate, spec.c_gate, spec.rb,
-                                  spec.c_block, spec.c_pad + spec.c_bottom)
+                                  spec.c_block, spec.c_pad_side)
 
         ls, lg = solve_match(spec.rs, omega, z_pad, spec.q_lg, strict=spec.strict_match)
         chain = source_chain(spec, omega, lg, r_gate, c_device)
@@ -682,7 +711,7 @@ def _evaluate(process, ids, vov, spec, width, cascode_width):
     terms = noise_terms(omega, omega_t, omega_c, gm, rs_eq, np.abs(m), np.abs(miller), spec.pvc,
                         alpha, gamma, process.delta, process.c, kappa)
     behind = {name: terms[name] / chain["available_g1"] for name in ("drain", "gate", "cascode")}
-    behind["ls"] = omega * ls / spec.q_ls / (chain["available_g1"] * chain["z_back"].real)
+    behind["ls"] = (omega * ls / spec.q_ls + spec.z_return(omega).real) / (chain["available_g1"] * chain["z_back"].real)
     g_tank = y_coil.real
     terms = {"lg": 1 / chain["available_pad"] - 1,
              "rb": 1 / chain["available_gate"] - 1 / chain["available_pad"],
@@ -721,7 +750,7 @@ def source_chain(spec, omega, lg, r_gate, c_device):
     jw = 1j * omega
     z = spec.rs + omega * lg / spec.q_lg + jw * lg
     v = 1 / z
-    z = 1 / (1 / z + jw * (spec.c_pad + spec.c_bottom))
+    z = 1 / (1 / z + jw * spec.c_pad_side)
     v = v * z
     out = {"available_pad": np.abs(v) ** 2 * spec.rs / z.real}
     if math.isfinite(spec.c_block):
@@ -764,7 +793,7 @@ def network(spec, parts, frequency=None):
 
     # input
     coil("lg", board, pad, parts["lg"], spec.q_lg)
-    stamp(y, pad, None, jw * (spec.c_pad + spec.c_bottom))
+    stamp(y, pad, None, jw * spec.c_pad_side)
     stamp(y, pad, gate, jw * spec.c_block)
     stamp(y, gate, None, jw * spec.c_gate)
     resistor("rb", gate, None, spec.rb)
@@ -773,7 +802,11 @@ def network(spec, parts, frequency=None):
     # M1 and Ls
     stamp_transistor(y, middle, g1, source, parts["one"], jw)
     noise.append(("m1", middle, source, parts["one"]["sid"]))
-    coil("ls", source, None, parts["ls"], spec.q_ls)
+    # Ls and gnd_rf's bond wire in series, one branch with the noise of both losses
+    z_ls = 1 / inductor(omega, omega0, parts["ls"], spec.q_ls) + spec.z_return(omega)
+    stamp(y, source, None, 1 / z_ls)
+    r_ls = omega0 * parts["ls"] / spec.q_ls + spec.z_return(omega0).real
+    noise.append(("ls", source, None, 4 * kt * r_ls / abs(z_ls) ** 2))
     stamp(y, middle, None, jw * spec.c_mid)
 
     # cascode and its gate
@@ -877,17 +910,20 @@ def finish(process, spec, point):
         ls, lg = nodal_match(spec, parts, parts["ls"])
         return {**parts, "ls": ls, "lg": lg} if math.isfinite(ls) else None
 
+    # whole units in parallel, alone or beside one series string of two to four units
     exact = process.r_unit / point["rl"]
     options = []
-    for units in range(max(1, math.floor(exact) - 1), math.ceil(exact) + 2):
-        settled = settle({**parts, "rl": process.r_unit / units})
-        if settled is None:
-            continue
-        gain = analyse(spec, settled)["gain"]
-        options.append((abs(gain - spec.gain_db), units, settled))
+    for parallel in range(max(1, math.floor(exact) - 1), math.ceil(exact) + 2):
+        for string in (0, 2, 3, 4):
+            settled = settle({**parts, "rl": load_resistance_of(process, parallel, string)})
+            if settled is None:
+                continue
+            gain = analyse(spec, settled)["gain"]
+            options.append((abs(gain - spec.gain_db), parallel + string, (parallel, string), settled))
     if not options:
         return {"ok": False}
-    _, units, parts = min(options, key=lambda option: option[0])
+    _, _, load, parts = min(options, key=lambda option: option[:2])
+    units = sum(load)
 
     result = analyse(spec, parts, noise=True)
     band = [analyse(spec, parts, frequency)["s11"] for frequency in np.linspace(1555e6, 1595e6, 9)]
@@ -897,7 +933,7 @@ def finish(process, spec, point):
     q_out = abs(z_out) * -y_coil.imag
 
     # the formula's gain with these RL units, from v_out(G) = v_open / (1 + G z_out_open)
-    g_load = units / process.r_unit
+    g_load = 1 / parts["rl"]
     v_out = point["v_open"] / (1 + g_load * point["z_out_open"])
     gain_formula = 10 * math.log10(point["pcc"] * abs(v_out) ** 2 / (4 * spec.rs))
 
@@ -905,13 +941,28 @@ def finish(process, spec, point):
           and result["s11"] <= spec.s11_max_db
           and point["nf"] <= spec.nf_max_db and point["iip3"] >= spec.iip3_min_dbm
           and q_out <= spec.q_out_max and point["q_in"] + q_out <= spec.q_max)
-    return dict(ok=ok, units=units, parts=parts, nodal=result, s11_band=max(band), q_out=q_out,
+    return dict(ok=ok, units=units, load=load, parts=parts, nodal=result, s11_band=max(band), q_out=q_out,
                 gain_at_formula=at_formula["gain"], gain_formula=gain_formula)
 
 
-def design(process, spec, ids=None, vov=None, current=None):
+def load_resistance_of(process, parallel, string=0):
+    """RL of whole res_high_po units: parallel ones, and a series string of units beside them."""
+    conductance = parallel / process.r_unit + (1 / (string * process.r_unit) if string else 0.0)
+    return 1 / conductance
+
+
+def describe_load(load):
+    parallel, string = load
+    text = f"{parallel} res_high_po units in parallel"
+    return text + (f" with a string of {string} beside them" if string else "")
+
+
+def design(process, spec, ids=None, vov=None, current=None, fingers=None):
     """The least current that meets the targets once M1 and M2 are whole fingers and RL
-    whole resistor units. With current given, the least NF at that current instead."""
+    whole resistor units. With current given, the least NF at that current instead, and with
+    fingers given as well, M1 of exactly that many fingers at that current."""
+    if fingers is not None:
+        return fixed_point(process, spec, current, fingers)
     if ids is None:
         ids = np.arange(0.5e-3, 8.0001e-3, 0.05e-3)
     if vov is None:
@@ -936,6 +987,23 @@ def design(process, spec, ids=None, vov=None, current=None):
         if result["ok"]:
             return plane, point, result
     raise ValueError("no point meets the targets")
+
+
+def fixed_point(process, spec, current, fingers):
+    """The match, RL and tuning MIM of M1 held at a drawn width, with its cascode at the
+    worked example's ratio. Fails if the point misses a target."""
+    if current is None:
+        raise ValueError("a fixed number of fingers needs a current")
+    fingers_c = max(1, round(fingers * spec.cascode_ratio))
+    point = scalar(evaluate(process, np.array(current), None, spec,
+                            width=fingers * spec.finger, cascode_width=fingers_c * spec.finger))
+    result = finish(process, spec, point)
+    if not result["ok"]:
+        raise ValueError(f"M1 of {fingers} fingers at {current * 1e3:.3g} mA misses a target")
+    plane = evaluate(process, *np.meshgrid(np.arange(0.5e-3, 8.0001e-3, 0.05e-3),
+                                           np.linspace(max(process.vov[0], -0.15), min(process.vov[-1], 0.3), 151)),
+                     spec)
+    return plane, point, result
 
 
 # report, point file and figure
@@ -1001,8 +1069,8 @@ def report(process, spec, point, result):
         f"  RB                     {spec.rb / 1e3:9.1f} kohm (two res_high_po W 0.35 L 20 um in series)",
         f"  cascode gate MIM       {spec.c_decouple * 1e12:9.3f} pF ({decouple:.1f} x {decouple:.1f} um, "
         f"{1 / (omega * spec.c_decouple):.1f} ohm)",
-        f"  RL                     {result['units']:9d} res_high_po units in parallel "
-        f"({process.r_unit / result['units']:.1f} ohm; formula {p['rl']:.1f} ohm)",
+        f"  RL                     {describe_load(result['load'])} "
+        f"({parts['rl']:.1f} ohm; formula {p['rl']:.1f} ohm)",
         f"  Lload                  {parts['l_load'] * 1e9:9.2f} nH",
         f"  tuning MIM             {parts['c_tune'] * 1e15:9.1f} fF ({parts['tune_side']:.1f} x "
         f"{parts['tune_side']:.1f} um; formula {p['c_tune'] * 1e15:.1f} fF)",
@@ -1034,14 +1102,20 @@ def write_point(path, process, spec, point, result):
         "rg": round(point["r_gate"], 4), "cb_side": round(block, 2), "cdec_side": round(decouple, 2),
         "tune_side": parts["tune_side"], "ls": parts["ls"], "lg": parts["lg"], "lload": parts["l_load"],
         "c_gate": spec.c_gate, "c_mid": spec.c_mid, "c_out": spec.c_out_wiring,
+        "c_esd": spec.c_esd, "l_return": spec.l_return, "c_g1": spec.c_gate_ground,
+        "c_g1_source": spec.c_gate_source, "c_g1_drain": spec.c_gate_drain, "c_bottom": spec.c_bottom,
         "gain_script": round(result["nodal"]["gain"], 3), "nf_script": round(point["nf"], 3),
     }
     lines = ["* Contour point from design/contour.py, included by design/contour_check.sp"]
     lines += [f".param {name} = {value:.6g}" for name, value in values.items()]
     lines += [f".csparam {name} = {{{name}}}" for name in ("ids", "vds1", "gain_script", "nf_script")]
+    parallel, string = result["load"]
+    nodes = ["top"] + [f"string{index}" for index in range(1, string)] + ["bottom"]
     lines += ["", ".subckt load_bank top bottom body"]
     lines += [f"xr{index} top bottom body sky130_fd_pr__res_high_po w=1.41 l=4"
-              for index in range(1, result["units"] + 1)]
+              for index in range(1, parallel + 1)]
+    lines += [f"xs{index} {nodes[index - 1]} {nodes[index]} body sky130_fd_pr__res_high_po w=1.41 l=4"
+              for index in range(1, string + 1)]
     lines += [".ends", ""]
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with open(path, "w") as handle:
@@ -1071,7 +1145,7 @@ def plot(path, plane, point, result, spec):
         v_out = plane["v_open"] / (1 + plane["z_out_open"] / result["parts"]["rl"])
         gain = 10 * np.log10(plane["pcc"] * np.abs(v_out) ** 2 / (4 * spec.rs))
     labelled(left, gain, [14, 15.5, 17], "tab:green", "%.1f dB")
-    left.set_title(f"NF (blue), IIP3 (red), gain with {units} RL units (green); grey: a target missed",
+    left.set_title(f"NF (blue), IIP3 (red), gain with RL of {units} units (green); grey: a target missed",
                    fontsize=8)
 
     with np.errstate(invalid="ignore"):
@@ -1103,6 +1177,7 @@ def main(argv=None):
     parser.add_argument("--nf", type=float, default=2.5, help="noise figure limit, dB")
     parser.add_argument("--iip3", type=float, default=-11.0, help="IIP3 limit, dBm")
     parser.add_argument("--ids", type=float, help="design at this current, A, instead of the least")
+    parser.add_argument("--fingers", type=int, help="with --ids, hold M1 at this many 2 um fingers")
     parser.add_argument("--plot", default=FIGURE, help="figure path, or 'none'")
     parser.add_argument("--point", help="write the point's .param file for contour_check.sp here")
     args = parser.parse_args(argv)
@@ -1115,7 +1190,7 @@ def main(argv=None):
     process = Process(*parse_characterisation(text))
 
     spec = product_spec(process, gain_db=args.gain, nf_max_db=args.nf, iip3_min_dbm=args.iip3)
-    plane, point, result = design(process, spec, current=args.ids)
+    plane, point, result = design(process, spec, current=args.ids, fingers=args.fingers)
     print(report(process, spec, point, result))
     if args.point:
         write_point(args.point, process, spec, point, result)

@@ -10,11 +10,14 @@ Contour method's least-current point in ngspice, typical corner
 * lna_core as the product has it, sized by the script
 .subckt core vdd vss rf_in rf_out tank src vgate vcas_bias
 xcb rf_in gate sky130_fd_pr__cap_mim_m3_1 w={cb_side} l={cb_side}
-cbp rf_in vss 45f
+cbp rf_in vss {c_bottom}
 xrb1 rb_mid vgate vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb2 gate rb_mid vss sky130_fd_pr__res_high_po w=0.35 l=20
 rg gate g1 {rg}
 cwg gate vss {c_gate}
+cwg1 g1 vss {c_g1}
+cwgs g1 src {c_g1_source}
+cwgd g1 mid {c_g1_drain}
 xm1 mid g1 src vss sky130_fd_pr__nfet_01v8 l=0.15 w={w1} nf={nf1}
 + ad={int((nf1+1)/2) * w1/nf1 * 0.29} as={int((nf1+2)/2) * w1/nf1 * 0.29}
 + pd={2*int((nf1+1)/2) * (w1/nf1 + 0.29)} ps={2*int((nf1+2)/2) * (w1/nf1 + 0.29)}
@@ -27,7 +30,7 @@ xm2 tank vcas mid vss sky130_fd_pr__nfet_01v8 l=0.15 w={w2} nf={nf2}
 xrc vcas vcas_bias vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cdec_side} l={cdec_side}
 xrl tank vdd vss load_bank
-xct tank vss sky130_fd_pr__cap_mim_m3_1 w={tune_side} l={tune_side}
+xct tank vdd sky130_fd_pr__cap_mim_m3_1 w={tune_side} l={tune_side}
 cwo tank vss {c_out}
 riso tank rf_out 10
 .ends
@@ -40,8 +43,10 @@ vemf emf 0 dc 0 ac 1
 rsource emf board 50 noisy=0
 xlg board rf_in lumped_inductor l={lg} q=30
 cpad rf_in 0 200f
+cesd rf_in 0 {c_esd}
 xdut vdd 0 rf_in rf_out tank src vgate vcas_bias core
-xls src 0 lumped_inductor l={ls} q=8
+xls src gnd_rf lumped_inductor l={ls} q=8
+xreturn gnd_rf 0 lumped_inductor l={l_return} q=20
 xlload vdd tank lumped_inductor l={lload} q=8
 cmixer rf_out 0 150f
 cdetector rf_out 0 17f

@@ -21,7 +21,8 @@ DOCUMENT = "doc/crossings.rst"
 WORKERS = 2
 
 # rows that judge each bench, and the slow ramp's own row
-BENCH_ROWS = {"gain": ("gain", "gain_high"), "detector": ("detector",), "startup": ("startup",)}
+BENCH_ROWS = {"gain": ("gain", "gain_high"), "package_gain": ("package_gain", "package_ripple"),
+              "detector": ("detector",), "startup": ("startup", "startup_peak")}
 SLOW_RAMP_ROW = "startup_slow_ramp"
 
 
@@ -69,7 +70,7 @@ def runs():
             listed.append(Run(crossing, bench, crossing, {}, BENCH_ROWS[bench]))
 
     # fast and slow supply ramps
-    for ramp, rows in (("100n", BENCH_ROWS["startup"]), ("1m", (SLOW_RAMP_ROW,))):
+    for ramp, rows in (("100n", BENCH_ROWS["startup"]), ("1m", (SLOW_RAMP_ROW, "startup_peak"))):
         for corner in ("tt", "ss_cold", "ff_hot"):
             listed.append(Run(f"ramp_{ramp}", "startup", corner, {"ramp": ramp}, rows))
     return listed
@@ -95,7 +96,12 @@ def run_all():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         codes = list(pool.map(simulate, listed))
     for run, code in zip(listed, codes):
-        print(f"{run.crossing:18} {run.bench:9} {run.key:32} exit {code}")
+        note = ""
+        if code and run.crossing == "ramp_1m":
+            note = " (expected: the 20 us startup row counts from the ramp's start, the table judges its own 1010 us row)"
+        elif code:
+            note = " (a row missed at this crossing, which the table shows)"
+        print(f"{run.crossing:18} {run.bench:9} {run.key:32} exit {code}{note}")
 
     record = {"date": started.date().isoformat(), "commit": _commit(),
               "runs": [{"command": run.command, "code": code} for run, code in zip(listed, codes)]}

@@ -23,7 +23,8 @@ import numpy as np  # noqa: E402
 
 from gpslna.constants import BAND_HZ, CARRIER_HZ  # noqa: E402
 from gpslna.noise import gain_and_noise_figure, noise_figure_db, read_noise  # noqa: E402
-from gpslna.sparam import edwards_sinsky_mu, read_touchstone  # noqa: E402
+from gpslna.sparam import edwards_sinsky_mu, read_reflection, read_touchstone  # noqa: E402
+from gpslna.startup import parse_bands  # noqa: E402
 from gpslna.tables import MeasurementError, read_table  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
@@ -85,7 +86,21 @@ def load_config(path=CONFIG):
     corners |= {corner["name"]: corner for corner in data.get("corner", [])}
     goals += data.get("goal", [])
     cells += data.get("cell", [])
-    return {"rows": rows, "corners": corners, "goals": goals, "cells": cells}
+    benches = {bench["name"]: bench for bench in data.get("bench", [])}
+    return {"rows": rows, "corners": corners, "goals": goals, "cells": cells, "benches": benches}
+
+
+def startup_bands(config):
+    """The expected final currents that the startup bench's post script is given, in amperes."""
+    post = config["benches"].get("startup", {}).get("post", "")
+    texts = re.findall(r"--band (\S+)", post)
+    try:
+        bands = parse_bands(texts)
+    except MeasurementError as error:
+        raise DatasheetError(f"the startup bench's bands: {error}") from None
+    if set(bands) != {"i_lna", "i_copy"}:
+        raise DatasheetError("the startup bench does not give bands for i_lna and i_copy")
+    return bands
 
 
 def drawn_cells(config):
@@ -280,6 +295,11 @@ def load_whole_run(run, config):
     data["noise"] = load_noise(run, corners, values)
     data["sparam"] = load_sparam(run, corners)
     data["startup"] = load_startup(run, corners)
+    data["startup_bands"] = startup_bands(config)
+    limits = [row["max"] for row in config["rows"] if row["name"] == "startup"]
+    if len(limits) != 1:
+        raise DatasheetError("the configuration has no single startup row")
+    data["startup_limit_us"] = float(limits[0])
     data["gain"] = gain_points(values, corners)
     data["mismatch"] = mismatch_gains(values)
     data["printed"] = {}
@@ -317,7 +337,7 @@ def load_sparam(run, corners):
     data = {}
     for (corner, temp), folder in sorted(runs.items(), key=lambda item: (CORNERS.index(item[0][0]), item[0][1])):
         try:
-            data[(corner, temp)] = (read_touchstone(os.path.join(folder, "band.s2p")),
+            data[(corner, temp)] = (read_reflection(os.path.join(folder, "s11.dat")),
                                     read_touchstone(os.path.join(folder, "core.s2p")))
         except MeasurementError as error:
             raise DatasheetError(f"{os.path.relpath(folder, ROOT)}: {error}") from None
@@ -378,7 +398,7 @@ def load_model(folder):
     summary = os.path.join(folder, "sweep_tt.json")
     for path in (table, summary):
         if not os.path.isfile(path):
-            raise DatasheetError(f"{os.path.relpath(path, ROOT)} is missing: build the model's sweeps first")
+            raise DatasheetError(f"{os.path.relpath(path, ROOT)} is missing: run make model-sweeps first")
 
     try:
         with open(table, newline="", encoding="ascii") as handle:
@@ -427,7 +447,8 @@ def run_detector_sweep(folder):
     result = subprocess.run(detector_command(folder), cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, folder + ".log"), "w") as log:
         log.write(result.stdout + result.stderr)
-    print(f"signoff sim detector at {len(DETECTOR_LEVELS_DBM)} levels: exit {result.returncode}")
+    note = " (expected: the levels below about -30 dBm miss the 15 mV row)" if result.returncode else ""
+    print(f"signoff sim detector at {len(DETECTOR_LEVELS_DBM)} levels: exit {result.returncode}{note}")
 
 
 def sim_source(log_path, config):
@@ -521,14 +542,13 @@ def draw_gain_noise(data, path, run):
 
 def draw_s11(data, path, run):
     figure, (axes,) = new_figure()
-    for (corner, temp), (band, _) in data["sparam"].items():
-        magnitude = 20 * np.log10(np.abs(band.s[:, 0, 0]))
-        axes.plot(band.f / 1e6, magnitude, color=COLOURS[corner], linestyle=temperature_style(temp),
+    for (corner, temp), ((frequency, s11), _) in data["sparam"].items():
+        axes.plot(frequency / 1e6, 20 * np.log10(np.abs(s11)), color=COLOURS[corner], linestyle=temperature_style(temp),
                   label=f"{corner}, {temp:g} C")
     axes.axhline(-8, **LIMIT_STYLE, label="limit -8 dB")
     axes.set_xlabel("Frequency (MHz)", fontsize=8)
     axes.set_ylabel("S11 (dB)", fontsize=8)
-    finish(figure, path, "Input match with the board's Lg, 1555 to 1595 MHz", data["source"], run)
+    finish(figure, path, "Input match with the board's Lg, rf_out into its load, 1555 to 1595 MHz", data["source"], run)
 
 
 def draw_mu(data, path, run):
@@ -571,6 +591,13 @@ def draw_gain_histogram(data, path, run):
 
 def draw_startup(data, path, run):
     figure, (top, bottom) = new_figure(2)
+    bands = data["startup_bands"]
+    top.axhspan(1e3 * bands["i_lna"][0], 1e3 * bands["i_lna"][1], color="#eeeeee", label="expected final band")
+    bottom.axhspan(1e6 * bands["i_copy"][0], 1e6 * bands["i_copy"][1], color="#eeeeee")
+    limit = data["startup_limit_us"]
+    for axes in (top, bottom):
+        axes.axvline(limit, color="#888888", linestyle="--", linewidth=0.9,
+                     label=f"limit {limit:g} us" if axes is top else None)
     for corner, record in data["startup"].items():
         time = 1e6 * record[:, 0]
         top.plot(time, 1e3 * record[:, 1], color=COLOURS[corner], label=corner)
@@ -608,7 +635,7 @@ def draw_output_power(model, path, run):
     bottom = min(pout.min(), max(pim3.min(), pout.min() - 60))
     axes.set_ylim(bottom - 5, max(pout.max(), iip3 + gain) + 5)
     axes.set_xlabel("Input power per tone (dBm)", fontsize=8)
-    axes.set_ylabel("Output per tone, V^2 / 100 ohm (dBm)", fontsize=8)
+    axes.set_ylabel("Output per tone as power into 50 ohm (dBm)", fontsize=8)
     finish(figure, path, f"Output power against input power, two tones, {model['corner']}", "model", run)
 
 
@@ -904,8 +931,11 @@ def export_touchstone(corner, config, run, source):
     passives = conditions.get("res", "typical")
     header = [
         "! gps_l1_lna on sky130A, two-port S-parameters in normal mode (test_mode and test_sel low)",
-        "! Port 1 is rf_in with its 200 fF pad and no Lg, port 2 is rf_out with the mixer input's 150 fF",
-        "! across it. Both ports are fed through 10 nF DC blocks, and rf_in returns to ground through 10 Mohm.",
+        "! Port 1 is rf_in with its 200 fF pad and no Lg, DC-coupled as the antenna's source is. Port 2 is",
+        "! rf_out with the mixer input's 150 fF across it, fed through a 10 nF DC block. Both ports are 50 ohm,",
+        "! so S21 here is the 50 ohm transfer of the bare macro. The specification's gain is a different figure:",
+        "! rf_out over the source EMF with Lg on the board and rf_out loaded by 150 fF and the detector only.",
+        "! gnd_rf returns through its 0.5 nH down-bond, and vdd and vss are ideal.",
         f"! Corner {corner}: {conditions['process']} transistors, passives {passives}, "
         f"{float(conditions['vdd']):g} V, {float(conditions['temp']):g} C",
         f"! {sentence(SOURCE_TEXT[source])}",
@@ -941,7 +971,8 @@ def touchstone(arguments, config):
         log = os.path.join(ROOT, TOUCHSTONE, "sim", corner + ".log")
         source = sim_source(log, config)
         target = export_touchstone(corner, config, run, source)
-        print(f"{os.path.relpath(target, ROOT)}: {corner}, {source}, signoff sim exit {codes[corner]}")
+        note = " (a missed s11 or mu row, the file is written all the same)" if codes[corner] else ""
+        print(f"{os.path.relpath(target, ROOT)}: {corner}, {source}, signoff sim exit {codes[corner]}{note}")
 
 
 def main():

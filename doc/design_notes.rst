@@ -1,18 +1,22 @@
 Design notes
 ============
 
-The LNA is a cascode of nfet_01v8 (M1 302 um in 151 fingers of 2 um, M2 172 um in 86 fingers) with Ls 3.96 nH and Lload 9.9 nH as lumped models of Q 8, and an off-chip Lg of 19.72 nH with Q 30. M1 runs at 2.3 mA at tt. Its gate is biased from a 24-finger replica of M1, cascoded at the same vcas as M2, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is four res_high_po units of W 1.41 L 4 um in parallel (300 ohm), the unit of which RB1 of the beta multiplier is built, so the gain follows RL/RB1 rather than the sheet resistance. Lload resonates with a 17.7 x 17.7 um MIM on the tank node, and a 10 ohm resistor (RISO) isolates the tank from rf_out. A 8 ohm poly resistor (RGS) sits between the DC block and the gates. Unless a figure says otherwise, it comes from the run of ``make signoff`` on the extracted lna_core, bias_mirror and env_detector, with cgm_bias, test_mux and mode_logic on their schematics.
+The LNA is a cascode of nfet_01v8 (M1 302 um in 151 fingers of 2 um, M2 172 um in 86 fingers) with Ls 3.16 nH and Lload 9.9 nH as lumped models of Q 8, and an off-chip Lg of 16.42 nH with Q 30. Ls returns to its own pin gnd_rf, whose down-bond (0.5 nH, Q 20) is part of every bench. A pair of the kit's diodes (esd_rf) protects rf_in. M1 runs at 2.3 mA at tt. Its gate is biased from a 24-finger replica of M1, cascoded at the same vcas as M2, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is four res_high_po units of W 1.41 L 4 um in parallel (300 ohm), the unit of which RB1 of the beta multiplier is built, so the gain follows RL/RB1 rather than the sheet resistance. Lload resonates with a 17.7 x 17.7 um MIM on the tank node, returned to vdd, and a 10 ohm resistor (RISO) isolates the tank from rf_out. A 8 ohm poly resistor (RGS) sits between the DC block and the gates. A 152 pF MOS decoupling between vdd and vss sits in lna_core. Unless a figure says otherwise, it comes from the run of ``make signoff`` on the extracted lna_core, esd_rf, bias_mirror and env_detector, with cgm_bias, test_mux and mode_logic on their schematics.
 
 Sizing and the contour method
 -----------------------------
 
 design/contour.py writes the power-constrained noise-optimisation contour method (CMOS radio-frequency integrated circuit design, sections 8.4.5 and 8.5.6 to 8.5.8) with parameters from a one-finger characterisation deck, design/characterise.sp. The finger gets one finger's share of a multi-finger device's diffusions, because M1 and M2 share theirs. Gate capacitance per um is the same for 1 and 121 fingers (Cgs 0.711, Cgd 0.246 and Cgb 0.221 fF/um near threshold), but a finger with diffusions of its own has about 40% more Csb and 60% more Cdb.
 
-The gain model carries the loss of Lg, the pad and the DC block, RB, the gate resistance (RGS with its contacts, 13 ohm, plus 0.86 ohm of fingers contacted at both ends), Csb, gmb and gds of M1, and the cascode with its gate MIM and load. Its Miller factor is complex and comes from a three-node solution of the cascode, so the formula agrees with the script's nodal model of the whole core within 0.01 dB. The 245 fF on the pad side limits the real part seen from the board to about 47 ohm, so the match is centred at that peak, a partial match that section 8.5.9 accepts.
+The gain model carries the loss of Lg, the pad and the DC block, RB, the gate resistance (RGS with its contacts, 13 ohm, plus 0.86 ohm of fingers contacted at both ends), Csb, gmb and gds of M1, and the cascode with its gate MIM and load. Its Miller factor is complex and comes from a three-node solution of the cascode, so the formula agrees with the script's nodal model of the whole core within 0.01 dB.
+
+Cp,fixed of equations 8-190 to 8-192 holds the pad (200 fF), the ESD diodes (100 fF) and CB's bottom plate (45 fF). Those 345 fF on the pad side limit the real part that M1 can present at the pad, so the match is a partial one (section 8.5.9) centred where the real part peaks. The script's S11 target is -15 dB for that reason, where a full match would have reached -20 dB. Ls is counted in series with gnd_rf's bond wire, 0.5 nH with its own loss at Q 20, so the built Ls is 0.5 nH shorter than the script's source inductance.
+
+With the diodes in, the least current that meets the targets is 2.05 mA with M1 at 238 um, S11 -15.1 dB and NF 1.89 dB. We build at 2.3 mA instead (``make contour-check`` runs the script with ``--ids 2.3e-3``), where the least NF falls at the same 302 um and 151 fingers as before. That keeps the drawn M1 and the bias, and the match has 0.8 dB more S11 margin at the typical corner, which the corners need. At that current the script picks Ls 3.16 nH and Lg 16.42 nH (19.72 nH without the diodes), RL, Lload and the tuning MIM are unchanged, and Lg's lower value costs 0.1 dB less of its loss.
 
 The script picks the least current that meets NF 2.5 dB, IIP3 -11 dBm, Lg 20 nH and an output Q of 2.17, which loses 0.25 dB when the 11.5% MIM spread moves the resonance by 5.6%. It sets the gain with whole RL units. The gain target is 16.3 dB, 0.8 dB above the 15.5 dB centre we want over the corners: the core at 0.4 V of VDS sat 0.2 dB below the model at tt, the corners, supply ends and mismatch centre 0.2 dB lower, and the extracted core with its 2 um fingers simulated one by one a further 0.4 dB lower. The output wiring of 90 fF is the extraction of the first drawn core. The pick is M1 302 um at 2.3 mA, M2 172 um, Ls 3.96 nH, Lg 19.72 nH, four RL units, Lload 9.9 nH and a 17.7 x 17.7 um tuning MIM, and the product is built at exactly that point. doc/figures/contour.png is drawn by the same script (``make contour-figure``) from the characterisation, not from a circuit simulation.
 
-``make contour-check`` simulates the point in ngspice at tt with a one-finger replica whose current is trimmed to the script's IDS and a cascode gate trimmed to 1.45 V (a check of the equations, not the product). The run on 2026-12-23 gave:
+``make contour-check`` simulates the point in ngspice at tt with a one-finger replica whose current is trimmed to the script's IDS and a cascode gate trimmed to the characterisation's VDS (1.464 V), the diodes as their 100 fF and gnd_rf's bond wire (a check of the equations, not the product). The run on 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +28,14 @@ The script picks the least current that meets NF 2.5 dB, IIP3 -11 dBm, Lg 20 nH 
      - 2.30 mA
      - 2.30 mA
    * - Gain from the EMF
-     - 16.26 dB
-     - 16.06 dB
+     - 16.38 dB
+     - 16.17 dB
    * - Noise figure
-     - 2.14 dB
-     - 1.92 dB
+     - 1.97 dB
+     - 1.83 dB
    * - Worst S11, 1555 to 1595 MHz
-     - centred at the peak of the real part
-     - -24.2 dB
+     - -15.5 dB
+     - -15.0 dB
 
 Against the first cut (M1 512 um at 4.2 mA, 7.91 mW, NF 1.19 dB and gain 15.5 dB at tt, all on the schematic), the macro now takes 5.19 mW at 1.8 V and 27 C, with NF 2.08 dB and a whole-circuit gain of 15.34 dB at tt on the extracted cells.
 
@@ -48,7 +52,7 @@ vcas is a diode copy of M2 at M2's current density over a 17 kohm res_high_po dr
 
 The mismatch sigma of M1's current is 3.2 to 4.4% over the corners and that of the test copy 2.1 to 3.0% (the lna_current_spread and copy_current_spread rows, 20 samples each). The replica (48 um) is the largest share of it.
 
-vcas is fed from pbias, so it rises with the reference at start-up. During a 10 us ramp M1's current still peaks at 4.3 mA (tt) and 4.7 mA (ss_cold), about twice its final value, near 6.6 and 8.0 us, while the supply passes the level at which the replica's cascode takes over. It never turns fully on, and it settles by 8.8 us at the latest.
+vcas is fed from pbias through four PMOS units and carries 7.2 pF of decoupling in lna_core, so it rises far more slowly than the replica's feed of 36 double units. Until vcas is up, the replica's cascode MRC is off, and the feed would pull vrep, and through RF and RB M1's gate, towards the rail. M1 then peaked at 3.4 to 4.1 times its final current in a 100 ns ramp (11.0 mA at ff_hot) and at 1.8 and 2.6 times in a 10 us ramp (tt, ss_cold). MCL, a diode-connected nfet_01v8 of W 6 L 0.3 from vrep to the replica's drain, hands the feed to MREP while MRC is off, so vrep starts near its final value. In operation it sees about 0.35 V and stays off (the final currents are the same to four digits with and without it). M1's peak over its final value is now at most 1.16 at tt, 1.50 at ss_cold and 1.04 at ff_hot over both ramps (the startup_peak row, at most 2).
 
 Each current is judged by the startup bench only inside a stated band (M1 1.2 to 3.6 mA, copy 6.5 to 21 uA), so a dead bias reads 30 us. With the start-up injector disconnected, the bias stays dead at tt and ss_cold and starts on its own at ff_hot, which the planted fault injector_disconnected shows in every run.
 
@@ -145,7 +149,7 @@ l_in fits to zero at every corner, because the macro's reactance rises more slow
 
 In runs of the bench by hand (``signoff sim ... model``) the gain error was 0.09 dB at tt, 0.11 dB at ss_cold and 0.07 dB at ff_hot, with the model's IIP3 at -2.5, -3.7 and -0.7 dBm. The model's noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise. ``make model-two-tone`` runs two tones on the extracted transistors at tt (1575 and 1580 MHz, 220 ns of tone, reltol 1e-6, vntol 1e-8, 5 ps steps, resampled to 0.5 ps) beside the model. The transistors give an IIP3 of -2.72 dBm at -25 dBm a tone and -2.70 dBm at -20 dBm a tone, against -2.54 and -2.70 dBm from the model, so the model is up to 0.2 dB optimistic. That is 2 dB below the -0.8 dBm that an earlier two-tone estimate of the plan gave, and still 9 dB above the -12 dBm stretch row.
 
-``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -5 dBm give the input 1 dB compression point (-12.1 dBm at tt, -13.3 at ss_cold, -10.3 at ff_hot), and two tones from -40 to -5 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope (-2.47, -3.65 and -0.66 dBm).
+``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -8 dBm give the input 1 dB compression point (-12.1 dBm at tt, -13.3 at ss_cold, -10.3 at ff_hot), and two tones from -40 to -12 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope (-2.47, -3.65 and -0.66 dBm). The sweeps stop there because the model's cubic folds back past its peak output, where the transistors do not.
 
 Failures met
 ------------

@@ -35,7 +35,7 @@ The architecture was reviewed before any design work by reviewers who had only t
    * - R5
      - S-parameter ports load DC, so port 2 pulls rf_out to 0.94 V at ss_cold, M2 enters triode and mu passes falsely.
      - high
-     - Both ports are DC-blocked by 10 nF bench capacitors, and the sparam run prints the LNA drain current.
+     - Port 2 is DC-blocked by a 10 nF bench capacitor, and the sparam run prints the LNA drain current. Port 1 was blocked too until the ESD diodes came in (R33); it is now DC-coupled, as the source is.
      - sparam bench, mu row; its i_lna_ma equals the noise run's at each corner and temperature (2.051 and 2.051 mA at tt, -20 C)
    * - R6
      - Capacitance-only extraction and rgatemod = 0 leave no gate resistance in any judged netlist. Fingers of 10 um contacted at one end would add 1.5 dB that no run sees.
@@ -139,3 +139,84 @@ The first whole circuit was simulated and read again against the plan, and the p
      - gain rows at every corner
 
 The second round also found an IIP3 of -0.8 dBm at tt from a transistor two-tone and judged it sound. On the extracted cells, ``make model-two-tone`` reads -2.7 dBm (1575 and 1580 MHz at -25 and -20 dBm a tone, reltol 1e-6), 9 dB above the -12 dBm stretch row, and the Verilog-A model, which the iip3 row reads, gives -2.5 dBm there.
+
+Review of the drawn core, and of the plan for silicon integration
+-----------------------------------------------------------------
+
+The drawn core was then read as a design review and simulated with what the benches had left out: the wire resistance of the layout, a package, ESD diodes and fast supply ramps. R23 to R27 come from the drawn core, R28 to R32 from the plan's mixer and power-down, R33 to R35 from running the README as a new user. R28 and R30 to R32 concern the mixer and power-down, which are not built yet; the mixer stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - Magic's wire-resistance extraction of the first drawn lna_core put 33 ohm between CT's and the cascode decoupling's bottom plates and the one small vss pin (through the 0.23 um metal1 of the guard rings) and 18.8 ohm between RGS and M1's 151 gates along a bar fed from one end. Simulated on that netlist the gain was 11.01 dB at tt (15.38 dB capacitance only) and NF 3.31 dB (2.08 dB).
+     - high
+     - lna_core was redrawn: CT, CC, RL's vdd end and the decoupling return on straps of 5 um or more to several vdd and vss pins, M1's gate is fed by a strap over both gate bars with vias along them, and tank, src and rf_in are wide. CT returns to vdd (R29).
+     - ``make rc-check`` (by hand: lna_core and esd_rf extracted with wire resistance, gain and noise benches at tt and at ff_hot, -20 C, 1.62 V against the capacitance-only figures); the return-resistance table in doc/design_notes.rst
+   * - R24
+     - With 1 nH on vdd and on vss, shared by the input loop and the output, mu fell to 0.876 at 3.16 GHz (ff, -20 C).
+     - high
+     - Ls returns to its own pin gnd_rf, whose 0.5 nH down-bond every bench models and the contour script counts in series with Ls (the built Ls is 3.16 nH). A 152 pF MOS decoupling sits between vdd and vss in lna_core.
+     - package_mu row (benches/package_sparam.sp with the package fixture of benches/fixture.spice) at every corner and both ends of temperature
+   * - R25
+     - rf_in had no protection, so an HBM zap landed across CB and M1's gate oxide. Diodes of about 110 fF with the old Lg took S11 to -4.68 dB at ss, -20 C.
+     - high
+     - esd_rf, a kit diode from rf_in to each rail, drawn, with its capacitance in the contour script's Cp,fixed and Lg re-tuned by the script to 16.42 nH.
+     - s11, nf and gain rows with the diodes in the extracted netlist; signoff/esd_rf.toml (DRC, LVS, its capacitance row and the planted fault); the esd bench (an estimate)
+   * - R26
+     - In a 100 ns supply ramp M1 peaked at 11.0 mA at ff_hot (3.4 times its final current) and at 4.1 times at ss_cold, because the replica's PMOS feed rises before vcas.
+     - medium
+     - MCL, a diode across the replica's cascode in bias_mirror, hands the feed to the replica while vcas is low, so vrep starts near its final value.
+     - startup_peak row (M1's peak over its final value at most 2, 100 ns and 10 us ramps, every corner); tests/test_measure_startup.py
+   * - R27
+     - A deck run by hand without ngbehavior=hsa read the ss_cold current 10% high (1.93 against 1.75 mA).
+     - medium
+     - One .spiceinit at the project's root (hsa, one thread), copied into every folder where a make target or a script runs ngspice.
+     - ``make rerun`` runs a signoff run folder again by plain ngspice with that .spiceinit and prints both figures (design notes)
+   * - R28
+     - M3 of the mixer as budgeted has a gate-referred IIP3 of 0.47 to 0.86 V, so the cascade reaches only -14.5 to -16 dBm.
+     - high
+     - The mixer's linearity is set first when it is built.
+     - not built yet (the mixer is in signoff/pending)
+   * - R29
+     - With CT returned to vss while Lload and RL return to vdd, the tank's current crosses the supply bond wires, and the package took the schematic gain to 13.92 dB at ss, 85 C, 1.98 V.
+     - high
+     - CT returns to vdd, and the decoupling is sized for a vdd ripple of at most -30 dB of the EMF.
+     - package_gain, package_nf, package_s11, package_mu and package_ripple rows at every corner and both ends of temperature (and of supply for gain and ripple)
+   * - R30
+     - Power-down as planned would hold the start-up injector off against a fully-on PMOS and draw up to 4.8 uA.
+     - high
+     - To be designed with power-down.
+     - not built yet (power-down is the project's own addition, not a row of the specification)
+   * - R31
+     - A plain gate-voltage mirror would give the mixer's M3 0.71 mA held and 1.07 mA running.
+     - medium
+     - A cascode under the switch pair when the mixer is built.
+     - not built yet (the mixer is in signoff/pending)
+   * - R32
+     - The plan's CPU table was not rebuilt from a measured run.
+     - low
+     - The README records the measured CI wall time of each landing.
+     - README
+   * - R33
+     - The S11 band run terminated rf_out in a 50 ohm port instead of its next stage.
+     - medium
+     - S11 comes from an .ac run with rf_out into the mixer's 150 fF and the detector, written to s11.dat. mu keeps its two 50 ohm ports. Port 1 is DC-coupled, as the source is, since the diodes' leakage needs a DC path.
+     - s11 and package_s11 rows; tests/test_measure_sparam.py
+   * - R34
+     - The Makefile's signoff recipe took tee's status, so a failed run was caught only by its last line.
+     - low
+     - The recipe sets pipefail.
+     - make signoff in CI
+   * - R35
+     - The README's command for one bench failed in a plain shell for every bench with a post script (No module named 'gpslna').
+     - low
+     - ``make sim BENCH=... CORNER=...`` runs one bench in the project's environment.
+     - the README's command
+

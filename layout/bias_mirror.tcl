@@ -21,6 +21,7 @@ device bias_mirror_sink_diode nfet_01v8 {w 1 l 2 nf 1 guard 1 viagb 100}
 device bias_mirror_filter res_high_po_0p35 {w 0.35 l 20 guard 1 viagb 100}
 device bias_mirror_drop_resistor res_high_po_0p35 {w 0.35 l 16 guard 1 viagt 100}
 device bias_mirror_filter_cap cap_mim_m3_1 {w 20 l 20}
+device bias_mirror_clamp nfet_01v8 {w 3 l 0.3 nf 2 guard 1}
 
 load bias_mirror -force
 box values 0 0 0 0
@@ -255,6 +256,31 @@ foreach {x y} {55.0 10.005 59.0 5.215} {
     rect metal1 [expr {$x - 0.13}] -0.8 [expr {$x + 0.13}] $y
     via1 $x -0.55
 }
+
+# Start-up clamp MCL right of RF: outer strips xrep, middle strip and gates vrep.
+# xrep reaches it from the replica row on metal2 and a metal1 riser clear of the
+# metal3 vss strap.
+set clamp_x 49.6
+set clamp_y 7.0
+place bias_mirror_clamp $clamp_x $clamp_y
+rect metal1 [expr {$vrep_x - 0.15}] [expr {$clamp_y + 1.66}] [expr {$clamp_x + 0.44}] [expr {$clamp_y + 1.89}]
+rect metal1 [expr {$clamp_x - 0.115}] [expr {$clamp_y + 1.5}] [expr {$clamp_x + 0.115}] [expr {$clamp_y + 1.66}]
+rect metal1 [expr {$vrep_x - 0.15}] [expr {$clamp_y + 1.66}] [expr {$vrep_x + 0.15}] 13.375
+set xrep_x 51.33
+foreach dx {-0.59 0.59} {
+    via1 [expr {$clamp_x + $dx}] $clamp_y
+}
+rect metal2 [expr {$clamp_x - 0.75}] [expr {$clamp_y - 0.16}] [expr {$xrep_x + 0.16}] [expr {$clamp_y + 0.16}]
+via1 $xrep_x $clamp_y
+rect metal1 [expr {$xrep_x - 0.13}] $clamp_y [expr {$xrep_x + 0.13}] $ry
+via1 $xrep_x $ry
+rect metal2 [expr {$rx + $end - 0.8}] [expr {$ry - 0.16}] [expr {$xrep_x + 0.16}] [expr {$ry + 0.16}]
+rect metal1 [expr {$clamp_x - 0.44}] [expr {$clamp_y - 1.89}] [expr {$clamp_x + 0.44}] [expr {$clamp_y - 1.66}]
+
+# ring to the vss rail through one contact on its lower side
+rect viali [expr {$clamp_x - 0.085}] [expr {$clamp_y - 2.37}] [expr {$clamp_x + 0.085}] [expr {$clamp_y - 2.2}]
+rect metal1 [expr {$clamp_x - 0.13}] -0.8 [expr {$clamp_x + 0.13}] [expr {$clamp_y - 2.14}]
+via1 $clamp_x -0.55
 
 # ports
 foreach net {vdd pbias vcas icopy} {

@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -281,6 +282,41 @@ def test_nodal_input_matches_the_chain():
     assert nodal == pytest.approx(chain, rel=1e-9)
 
 
+def test_nodal_input_with_the_diodes_and_the_return_wire_matches_the_chain():
+    # the ESD diodes join the pad's capacitance, gnd_rf's bond wire adds to Ls with its own loss
+    spec = contour.Spec(c_block=2.9e-12, rb=41.7e3, c_decouple=6.7e-12, r_cascode_bias=20e3,
+                        c_esd=100e-15, l_return=0.5e-9)
+    one = {name: 0.0 for name in contour.DEVICE}
+    one.update(cgs=0.22e-12, cgb=0.07e-12, csb=0.17e-12)
+    parts = bare_parts(one=one, ls=3.2e-9)
+    nodal = contour.analyse(spec, parts)["z_pad"]
+    device = contour.gate_impedance(OMEGA, 0.0, one["cgs"], 1.0, parts["ls"], q_ls=spec.q_ls, csb=one["csb"],
+                                    z_return=1j * OMEGA * 0.5e-9 + OMEGA * 0.5e-9 / 20)
+    chain = contour.core_impedance(OMEGA, device, one["cgb"], parts["r_gate"], spec.c_gate, spec.rb,
+                                   spec.c_block, 200e-15 + 100e-15 + spec.c_bottom)
+    assert nodal == pytest.approx(chain, rel=1e-9)
+
+    # without the diodes and the wire the pad sees less capacitance and a smaller source inductance
+    bare = contour.analyse(dataclasses.replace(spec, c_esd=0.0, l_return=0.0), parts)["z_pad"]
+    assert abs(bare - nodal) > 1.0
+
+
+def test_return_wire_counts_in_series_with_ls():
+    # a lossless wire of 0.5 nH under 3.5 nH looks exactly like 4 nH
+    spec = contour.Spec(q_ls=np.inf, q_return=np.inf, l_return=0.5e-9)
+    z = contour.gate_impedance(OMEGA, 30e-3, 0.22e-12, 1.0, 3.5e-9, z_return=spec.z_return(OMEGA))
+    assert z == pytest.approx(contour.gate_impedance(OMEGA, 30e-3, 0.22e-12, 1.0, 4e-9), rel=1e-12)
+
+    # its loss is omega0 L / Q at the carrier
+    lossy = dataclasses.replace(spec, q_return=20.0)
+    assert lossy.z_return(OMEGA).real == pytest.approx(OMEGA * 0.5e-9 / 20, rel=1e-12)
+
+
+def test_diode_capacitance_joins_the_pad_side():
+    spec = contour.Spec(c_pad=200e-15, c_bottom=45e-15, c_esd=100e-15)
+    assert spec.c_pad_side == pytest.approx(345e-15, rel=1e-12)
+
+
 def test_nodal_cascode_passes_the_current_with_the_right_sign():
     # ideal cascode gate, M2 of gm only: rf_out follows M1's drain current through RL
     spec = contour.Spec(c_block=2.9e-12, rb=41.7e3, c_decouple=1.0, r_cascode_bias=20e3, q_load=1e9)
@@ -445,11 +481,24 @@ def test_characterisation_deck(characterised):
     assert 0.25 < per_um["cdb"] < 0.40
 
 
-def test_design_on_the_characterisation(characterised, tmp_path):
+def test_least_current_on_the_characterisation(characterised):
     process = characterised
     spec = contour.product_spec(process)
     _, point, result = contour.design(process, spec)
+    assert 1.0e-3 < point["ids"] < 2.3e-3
+    assert result["nodal"]["s11"] <= spec.s11_max_db and point["nf"] <= 2.5 and point["iip3"] >= -11
+
+
+def test_design_on_the_characterisation(characterised, tmp_path):
+    # the product's point: M1 held at its drawn 151 fingers and 2.3 mA
+    process = characterised
+    spec = contour.product_spec(process)
+    _, point, result = contour.design(process, spec, current=2.3e-3, fingers=151)
     parts, nodal = result["parts"], result["nodal"]
+    assert point["ids"] == pytest.approx(2.3e-3, rel=1e-9)
+    assert point["w"] == pytest.approx(302e-6, rel=1e-9)
+    assert result["load"] == (3, 2) and result["units"] == 5
+    assert parts["rl"] == pytest.approx(1 / (3 / process.r_unit + 1 / (2 * process.r_unit)), rel=1e-12)
 
     assert 1.0e-3 < point["ids"] <= 3.0e-3
     assert point["w"] / spec.finger == round(point["w"] / spec.finger)
@@ -460,7 +509,7 @@ def test_design_on_the_characterisation(characterised, tmp_path):
     assert result["gain_at_formula"] == pytest.approx(spec.gain_db, abs=0.05)
     assert point["nf"] <= 2.5 and point["iip3"] >= -11
     assert result["q_out"] <= spec.q_out_max
-    assert nodal["s11"] <= -20 and result["s11_band"] <= -15
+    assert spec.s11_max_db == -15 and nodal["s11"] <= -15 and result["s11_band"] <= -15
     assert 1 / (spec.omega * spec.c_decouple) <= 15.0
 
     path = tmp_path / "point.spice"
@@ -468,3 +517,18 @@ def test_design_on_the_characterisation(characterised, tmp_path):
     text = path.read_text()
     assert f".param nf1 = {round(point['w'] / spec.finger)}" in text
     assert text.count("sky130_fd_pr__res_high_po w=1.41 l=4") == result["units"]
+
+
+def test_load_of_parallel_units_and_a_string():
+    process = types.SimpleNamespace(r_unit=1200.0)
+    assert contour.load_resistance_of(process, 4) == pytest.approx(300.0, rel=1e-12)
+    # three units beside a string of two: 1 / (3/1200 + 1/2400) = 342.86 ohm
+    assert contour.load_resistance_of(process, 3, 2) == pytest.approx(342.857, abs=0.001)
+    assert contour.describe_load((3, 2)) == "3 res_high_po units in parallel with a string of 2 beside them"
+    assert contour.describe_load((4, 0)) == "4 res_high_po units in parallel"
+
+
+def test_fixed_point_needs_a_current(characterised):
+    spec = contour.product_spec(characterised)
+    with pytest.raises(ValueError):
+        contour.design(characterised, spec, fingers=151)

@@ -9,7 +9,8 @@ import pytest
 
 from gpslna.noise import gain_and_noise_figure, read_noise
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def run_deck(deck, folder, temperature=None):
@@ -22,6 +23,7 @@ def run_deck(deck, folder, temperature=None):
         assert count == 1
     path = folder / deck
     path.write_text(text)
+    shutil.copyfile(os.path.join(ROOT, ".spiceinit"), folder / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
 

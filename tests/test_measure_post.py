@@ -25,7 +25,7 @@ def test_figures_are_printed_as_name_equals_number(tmp_path, monkeypatch, capsys
     assert output.err == ""
 
 
-@pytest.mark.parametrize("kind, missing", [("noise", "noise.dat"), ("sparam", "band.s2p"),
+@pytest.mark.parametrize("kind, missing", [("noise", "noise.dat"), ("sparam", "s11.dat"),
                                            ("startup", "startup.dat"), ("top", "top.dat")])
 def test_missing_input_fails(tmp_path, monkeypatch, capsys, kind, missing):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

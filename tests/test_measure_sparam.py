@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from gpslna.sparam import edwards_sinsky_mu, least_mu, measure_sparam, read_touchstone, worst_s11_db
+from gpslna.sparam import (edwards_sinsky_mu, least_mu, measure_sparam, read_reflection, read_touchstone,
+                           worst_s11_db)
 from gpslna.tables import MeasurementError
 
 
@@ -16,6 +17,20 @@ def write_s2p(path, frequency, s, reference=50):
         fields = [f"{f:e}"] + [f"{value:e}" for pair in pairs for value in (pair.real, pair.imag)]
         lines.append(" " + "  ".join(f"{field:>13}" for field in fields) + "  ")
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_s11(path, frequency, s11):
+    """S11 table laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
+    lines = [" frequency         s11_real          s11_imag         "]
+    s11 = np.asarray(s11, dtype=complex)
+    lines += [f" {f:.10e} {value.real:.10e} {value.imag:.10e} " for f, value in zip(frequency, s11)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reflection(tmp_path, frequency, s11):
+    path = tmp_path / "s11.dat"
+    write_s11(path, frequency, s11)
+    return read_reflection(str(path))
 
 
 def unilateral(s11, s22, s21=2.0):
@@ -60,23 +75,49 @@ def test_worst_s11_at_either_band_edge(tmp_path, worst_at, outside_at):
     s11[np.isclose(BAND_GRID, worst_at)] = 0.4j
     s11[np.isclose(BAND_GRID, outside_at)] = 0.9
     s11[np.isclose(BAND_GRID, 1575e6)] = 0.3
-    band = network(tmp_path, BAND_GRID, unilateral(s11, np.full(BAND_GRID.size, 0.1)))
-    assert worst_s11_db(band) == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+    assert worst_s11_db(*reflection(tmp_path, BAND_GRID, s11)) == pytest.approx(20 * math.log10(0.4), abs=1e-6)
 
 
 def test_s11_is_interpolated_at_a_band_edge_between_points(tmp_path):
     frequency = np.array([1550e6, 1560e6, 1575e6, 1590e6, 1600e6])
     s11 = np.array([0.6, 0.2, 0.2, 0.2, 0.2])
-    band = network(tmp_path, frequency, unilateral(s11, np.full(5, 0.1)))
-    assert worst_s11_db(band) == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+    assert worst_s11_db(*reflection(tmp_path, frequency, s11)) == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+
+
+# 100 ohm at the board gives S11 = 1/3 with a real part alone, 50 - j50 ohm gives (1 - 2j) / 5
+@pytest.mark.parametrize("load, expected", [(100, 1 / 3), (50 - 50j, abs(1 - 2j) / 5)])
+def test_s11_of_a_known_load(tmp_path, load, expected):
+    frequency = np.linspace(1555e6, 1595e6, 41)
+    s11 = np.full(41, (load - 50) / (load + 50))
+    figure = worst_s11_db(*reflection(tmp_path, frequency, s11))
+    assert figure == pytest.approx(20 * math.log10(expected), abs=1e-6)
+
+
+# an unbiased input is Lg (Q 30) into the pad alone, which gives back nearly all of the power
+def test_dead_input_reads_near_total_reflection(tmp_path):
+    frequency = np.linspace(1555e6, 1595e6, 41)
+    omega = 2 * math.pi * frequency
+    load = 2 * math.pi * 1575.42e6 * 16.42e-9 / 30 + 1j * omega * 16.42e-9 + 1 / (1j * omega * 0.2e-12)
+    figure = worst_s11_db(*reflection(tmp_path, frequency, (load - 50) / (load + 50)))
+    assert -0.1 < figure < 0
 
 
 @pytest.mark.parametrize("start, stop", [(1560e6, 1600e6), (1550e6, 1590e6)])
 def test_band_not_covered_fails(tmp_path, start, stop):
     frequency = np.linspace(start, stop, 9)
-    band = network(tmp_path, frequency, unilateral(np.full(9, 0.2), np.full(9, 0.1)))
     with pytest.raises(MeasurementError, match="S11 needs"):
-        worst_s11_db(band)
+        worst_s11_db(*reflection(tmp_path, frequency, np.full(9, 0.2)))
+
+
+def test_s11_of_another_length_fails():
+    with pytest.raises(MeasurementError, match="points"):
+        worst_s11_db(np.linspace(1555e6, 1595e6, 5), np.full(4, 0.2))
+
+
+def test_s11_exactly_zero_fails(tmp_path):
+    frequency = np.linspace(1555e6, 1595e6, 5)
+    with pytest.raises(MeasurementError, match="exactly zero"):
+        worst_s11_db(*reflection(tmp_path, frequency, np.zeros(5)))
 
 
 # least mu over the span
@@ -104,7 +145,7 @@ def test_span_not_covered_fails(tmp_path):
 
 def test_measure_reads_both_files(tmp_path):
     band = np.linspace(1555e6, 1595e6, 41)
-    write_s2p(tmp_path / "band.s2p", band, unilateral(np.linspace(0.1, 0.3, 41), np.full(41, 0.2)))
+    write_s11(tmp_path / "s11.dat", band, np.linspace(0.1, 0.3, 41) * np.exp(1j * np.linspace(0, 2, 41)))
     core = np.geomspace(0.1e9, 10e9, 81)
     s22 = np.linspace(0.2, 0.6, 81) * np.exp(1j * np.linspace(0, 3, 81))
     write_s2p(tmp_path / "core.s2p", core, unilateral(np.full(81, 0.3), s22))
@@ -117,7 +158,7 @@ def test_measure_reads_both_files(tmp_path):
 
 def garbled_s2p(tmp_path, kind):
     frequency = np.linspace(1555e6, 1595e6, 5)
-    path = tmp_path / "band.s2p"
+    path = tmp_path / "core.s2p"
     write_s2p(path, frequency, unilateral(np.full(5, 0.2), np.full(5, 0.1)), reference=75 if kind == "75 ohm" else 50)
     lines = path.read_text().splitlines()
     if kind == "word":
@@ -146,7 +187,41 @@ def test_garbled_touchstone_fails(tmp_path, kind):
         read_touchstone(str(path))
 
 
+def garbled_s11(tmp_path, kind):
+    path = tmp_path / "s11.dat"
+    write_s11(path, np.linspace(1555e6, 1595e6, 5), np.full(5, 0.2 - 0.1j))
+    lines = path.read_text().splitlines()
+    if kind == "word":
+        lines[2] = lines[2].replace("2.0000000000e-01", "2.00000x0000e-01")
+    elif kind == "short row":
+        lines[2] = lines[2].rsplit(maxsplit=1)[0]
+    elif kind == "nan":
+        lines[2] = lines[2].replace("-1.0000000000e-01", "nan")
+    elif kind == "swapped rows":
+        lines[2], lines[3] = lines[3], lines[2]
+    elif kind == "complex column":
+        # wrdata writes a complex vector as two columns under one name
+        lines[0] = " frequency         s11               s11              "
+    elif kind == "one row":
+        lines = lines[:2]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("kind", ["word", "short row", "nan", "swapped rows", "complex column", "one row"])
+def test_garbled_s11_fails(tmp_path, kind):
+    path = garbled_s11(tmp_path, kind)
+    with pytest.raises(MeasurementError):
+        read_reflection(str(path))
+
+
 def test_missing_touchstone_fails(tmp_path):
-    write_s2p(tmp_path / "band.s2p", [1555e6, 1595e6], unilateral([0.2, 0.2], [0.1, 0.1]))
+    write_s11(tmp_path / "s11.dat", [1555e6, 1595e6], [0.2, 0.2])
     with pytest.raises(MeasurementError, match="core.s2p is missing"):
+        measure_sparam(str(tmp_path))
+
+
+def test_missing_s11_fails(tmp_path):
+    write_s2p(tmp_path / "core.s2p", np.geomspace(0.1e9, 10e9, 81), unilateral(np.full(81, 0.3), np.full(81, 0.5)))
+    with pytest.raises(MeasurementError, match="s11.dat is missing"):
         measure_sparam(str(tmp_path))

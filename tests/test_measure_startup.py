@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gpslna.startup import final_value, measure_startup, parse_bands, settle_time
+from gpslna.startup import final_value, measure_startup, parse_bands, peak_ratio, settle_time
 from gpslna.tables import MeasurementError
 
 TIME = np.linspace(0, 40e-6, 4001)
@@ -84,8 +84,8 @@ def test_later_settling_column_sets_the_figure(tmp_path, slow_first):
     assert figures["settle_us"] == pytest.approx(slow_us, abs=1e-3)
     assert figures["settle_i_lna_us"] == pytest.approx(slow_us if slow_first else fast_us, abs=1e-3)
     assert figures["settle_i_copy_us"] == pytest.approx(fast_us if slow_first else slow_us, abs=1e-3)
-    assert list(figures) == ["settle_us", "settle_i_lna_us", "in_band_i_lna", "final_i_lna_ua",
-                             "settle_i_copy_us", "in_band_i_copy", "final_i_copy_ua"]
+    assert list(figures) == ["settle_us", "settle_i_lna_us", "in_band_i_lna", "final_i_lna_ua", "peak_ratio_i_lna",
+                             "settle_i_copy_us", "in_band_i_copy", "final_i_copy_ua", "peak_ratio_i_copy"]
 
 
 def test_third_column_is_measured_alike(tmp_path):
@@ -128,6 +128,10 @@ def test_dead_bias_reads_the_record_end(tmp_path, dead_first):
     assert figures[f"settle_{live_name}_us"] == pytest.approx(math.log(20), abs=1e-3)
     assert figures[f"in_band_{live_name}"] == 1
 
+    # a dead column has no peak ratio, so a row on it fails for want of a figure
+    assert f"peak_ratio_{dead_name}" not in figures
+    assert figures[f"peak_ratio_{live_name}"] == pytest.approx(1.0, abs=1e-9)
+
 
 def test_dead_bias_at_zero_reads_the_record_end(tmp_path):
     write_startup(tmp_path, {"i_lna": np.zeros(TIME.size)})
@@ -148,6 +152,7 @@ def test_stuck_bias_reads_the_record_end(tmp_path, stuck_first):
     assert figures[f"in_band_{stuck_name}"] == 0
     assert figures[f"settle_{live_name}_us"] == pytest.approx(5 + math.log(20), abs=1e-3)
     assert figures[f"in_band_{live_name}"] == 1
+    assert f"peak_ratio_{stuck_name}" not in figures
 
 
 @pytest.mark.parametrize("final, inside", [
@@ -276,3 +281,40 @@ def test_garbled_startup_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="line 101"):
         measure_startup(str(tmp_path), bands("i_lna", "i_copy"))
+
+
+# overshoot during the ramp
+
+def overshoot(height, final=2e-3):
+    """A pulse of height times the final value at 2 us, then the settled current."""
+    current = charging(final=final)
+    current[(TIME > 2e-6) & (TIME < 2.5e-6)] = height * final
+    return current
+
+
+@pytest.mark.parametrize("height", [3.4, 1.7])
+def test_peak_ratio_of_an_overshoot(height):
+    assert peak_ratio(TIME, overshoot(height)) == pytest.approx(height, rel=1e-6)
+
+
+def test_peak_ratio_without_overshoot_is_one():
+    assert peak_ratio(TIME, charging()) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_peak_ratio_of_a_negative_current():
+    # a copy that flows out of the pin overshoots as a larger negative current
+    assert peak_ratio(TIME, -overshoot(2.5, final=10e-6)) == pytest.approx(2.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("first_height", [3.0, 1.5])
+def test_peak_ratio_of_each_column(tmp_path, first_height):
+    second_height = 4.5 - first_height
+    write_startup(tmp_path, {"i_lna": overshoot(first_height), "i_det": overshoot(second_height)})
+    figures = measure_startup(str(tmp_path), bands("i_lna", "i_det"))
+    assert figures["peak_ratio_i_lna"] == pytest.approx(first_height, rel=1e-6)
+    assert figures["peak_ratio_i_det"] == pytest.approx(second_height, rel=1e-6)
+
+
+def test_peak_ratio_of_a_current_ending_at_zero_fails():
+    with pytest.raises(MeasurementError):
+        peak_ratio(TIME, np.zeros(TIME.size))

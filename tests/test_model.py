@@ -248,7 +248,7 @@ def compiled(tmp_path_factory):
     result = subprocess.run(["openvaf", os.path.join(ROOT, decks.SOURCE), "-o", str(osdi)],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    decks.spiceinit(str(folder), str(osdi))
+    decks.spiceinit(ROOT, str(folder), str(osdi))
     return folder
 
 

@@ -124,3 +124,13 @@ C {lab_pin.sym} 1540 440 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 1580 470 0 1 {name=l47 lab=icopy}
 C {lab_pin.sym} 1580 440 0 1 {name=l48 lab=vdd}
 T {2 reference units, 11.7 uA at tt into the test pin} 1640 430 0 0 0.2 0.2 {}
+T {start-up clamp} -60 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MCL W=6 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 290 0 1 {name=l40 lab=vrep}
+C {lab_pin.sym} -20 320 0 0 {name=l41 lab=vrep}
+C {lab_pin.sym} 20 350 0 1 {name=l42 lab=xrep}
+C {lab_pin.sym} 20 320 0 1 {name=l43 lab=vss}
+T {Diode across MRC. While vcas is still low at power-up, MRC is off and the PMOS feed would pull vrep, and M1's gate, to the rail (M1 peaked at 3.4 to 4.1 times its current in a 100 ns ramp). MCL hands the feed to MREP instead, so vrep starts near its final value and M1 peaks at 1.5 times at most. In operation it sees about 0.35 V and stays off} 80 310 0 0 0.2 0.2 {}

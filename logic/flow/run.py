@@ -28,6 +28,8 @@ def environment():
     for name in ("PDK_ROOT", "FLOW_HOME"):
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
+    if not os.path.isfile(os.path.join(os.environ["FLOW_HOME"], "Makefile")):
+        raise FlowError(f"FLOW_HOME ({os.environ['FLOW_HOME']}) holds no Makefile of the OpenROAD flow")
     for tool in ("make", "openroad", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")

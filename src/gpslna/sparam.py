@@ -1,4 +1,4 @@
-"""Input match and stability from the Touchstone files that wrs2p writes."""
+"""Input match from the S11 table of an .ac run, and stability from the Touchstone file that wrs2p writes."""
 
 import math
 import os
@@ -8,9 +8,10 @@ import numpy as np
 import skrf
 
 from .constants import BAND_HZ, FREQUENCY_SLACK, SOURCE_OHMS, STABILITY_SPAN_HZ
-from .tables import MeasurementError, check_scale
+from .tables import MeasurementError, check_scale, read_table
 
 OPTIONS = ["HZ", "S", "RI", "R"]
+REFLECTION_COLUMNS = ("frequency", "s11_real", "s11_imag")
 
 
 def _check_touchstone(path, label):
@@ -105,10 +106,19 @@ def _over_span(frequency, values, span, what):
     return np.concatenate([values[inside], ends])
 
 
-def worst_s11_db(network, band=BAND_HZ):
+def read_reflection(path):
+    """Frequency and complex S11 of the table that the S11 run writes with wrdata."""
+    _, data = read_table(path, REFLECTION_COLUMNS)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def worst_s11_db(frequency, s11, band=BAND_HZ):
     """Highest |S11| in dB over the band."""
-    frequency = check_scale(network.f, "S11 frequency")
-    magnitude = np.abs(network.s[:, 0, 0])
+    frequency = check_scale(frequency, "S11 frequency")
+    s11 = np.asarray(s11, dtype=complex)
+    if s11.shape != frequency.shape:
+        raise MeasurementError(f"S11 has {s11.size} points where its frequency scale has {frequency.size}")
+    magnitude = np.abs(s11)
     if not np.all(np.isfinite(magnitude)):
         raise MeasurementError("S11 holds a value that is not finite")
 
@@ -125,6 +135,6 @@ def least_mu(network, span=STABILITY_SPAN_HZ):
 
 
 def measure_sparam(folder):
-    band = read_touchstone(os.path.join(folder, "band.s2p"))
+    frequency, s11 = read_reflection(os.path.join(folder, "s11.dat"))
     core = read_touchstone(os.path.join(folder, "core.s2p"))
-    return {"s11_db": worst_s11_db(band), "mu_min": least_mu(core)}
+    return {"s11_db": worst_s11_db(frequency, s11), "mu_min": least_mu(core)}

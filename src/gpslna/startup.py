@@ -5,6 +5,10 @@ its circuit has reached its operating point. A current whose final value lies ou
 has not started (or is stuck) within the record, so we report its settle time as the record's
 end and print in_band_NAME = 0. The bench records at least 30 us, so such a column misses the
 20 us row by its figure. A column with no band, or a band with no column, is an error.
+
+The overshoot of a column inside its band is its largest magnitude over the record divided by
+its final value (peak_ratio_NAME). A column outside its band prints no peak ratio, so a row on
+it fails for want of a figure rather than reading a ratio of two leakage currents.
 """
 
 import math
@@ -65,6 +69,14 @@ def settle_time(time, current, tolerance=SETTLE_TOLERANCE):
     return float(settled)
 
 
+def peak_ratio(time, current):
+    """Largest magnitude of the current over the record, over its final value."""
+    final = final_value(time, current)
+    if final == 0:
+        raise MeasurementError("start-up current ends at zero, so it has no peak ratio")
+    return float(np.max(np.abs(np.asarray(current, dtype=float))) / abs(final))
+
+
 def parse_bands(texts):
     """Bands given as NAME=LEAST:GREATEST in amperes, both of one sign, as a dict of (least, greatest)."""
     bands = {}
@@ -110,13 +122,15 @@ def measure_startup(folder, bands):
         raise MeasurementError(f"band for {', '.join(unused)} names no column of startup.dat")
 
     time = data[:, 0]
-    settled, flags, finals = {}, {}, {}
+    settled, flags, finals, peaks = {}, {}, {}, {}
     for index, name in enumerate(columns, 1):
         least, greatest = bands[name]
         try:
             final = final_value(time, data[:, index])
             inside = least <= final <= greatest
             settled[name] = settle_time(time, data[:, index]) if inside else float(time[-1])
+            if inside:
+                peaks[name] = peak_ratio(time, data[:, index])
         except MeasurementError as error:
             raise MeasurementError(f"startup.dat column {name}: {error}") from None
         flags[name], finals[name] = int(inside), final
@@ -126,4 +140,6 @@ def measure_startup(folder, bands):
         figures[f"settle_{name}_us"] = 1e6 * settled[name]
         figures[f"in_band_{name}"] = flags[name]
         figures[f"final_{name}_ua"] = 1e6 * finals[name]
+        if name in peaks:
+            figures[f"peak_ratio_{name}"] = peaks[name]
     return figures

@@ -199,7 +199,7 @@ def model_figures(folder, parameters, transistors, board):
 
 def run_bench(folder, root, header, netlist, corner):
     osdi = decks.compiled_model(root)
-    decks.spiceinit(folder)
+    decks.spiceinit(root, folder)
     logs = decks.run_all(folder, transistor_decks(root, header, netlist))
     parameters, transistors, board = fit_transistors(folder, logs)
     for name, value in parameters.items():
@@ -207,7 +207,7 @@ def run_bench(folder, root, header, netlist, corner):
 
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
-    decks.spiceinit(model_folder, osdi)
+    decks.spiceinit(root, model_folder, osdi)
     decks.run_all(model_folder, model_decks(root, header, parameters, transistors["tone_emfs"]))
     figures = model_figures(model_folder, parameters, transistors, board)
     for name, value in figures.items():

@@ -64,7 +64,8 @@ def _complex_columns(names):
 
 def _macro(suffix, output):
     """One copy of the macro in normal mode, its rf_in at node rf_in{suffix} and rf_out at output."""
-    return (f"xdut{suffix} vdd 0 rf_in{suffix} {output} mode{suffix} select{suffix} test_pin{suffix} gps_l1_lna\n"
+    return (f"xdut{suffix} vdd 0 gnd_rf{suffix} rf_in{suffix} {output} mode{suffix} select{suffix} test_pin{suffix} gps_l1_lna\n"
+            f"xreturn{suffix} gnd_rf{suffix} rf_return\n"
             f"ctester{suffix} test_pin{suffix} 0 10p\n"
             f"xmode{suffix} low mode{suffix} pin_driver\n"
             f"xselect{suffix} low select{suffix} pin_driver\n")
@@ -173,9 +174,13 @@ def tone_deck(root, header, tones, stop, netlist=None, parameters=None, record="
         f"set wr_singlescale\nset wr_vecnames\nwrdata {record} emf out\n.endc\n.end\n")
 
 
-def spiceinit(folder, osdi=None):
-    """ngspice settings for every deck in folder, and the compiled model copied beside them."""
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+def spiceinit(root, folder, osdi=None):
+    """The project's ngspice settings for every deck in folder, and the compiled model copied beside them."""
+    try:
+        with open(os.path.join(root, ".spiceinit")) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"the project's .spiceinit cannot be read: {error}") from None
     if osdi is not None:
         shutil.copyfile(osdi, os.path.join(folder, os.path.basename(osdi)))
         # .spiceinit takes the plain osdi command, where a .control section would need pre_osdi

@@ -85,7 +85,7 @@ def model_sweep(record_path, out_folder):
     osdi = decks.compiled_model(root)
     folder = os.path.join(out_folder, f"sweep_{corner}")
     os.makedirs(folder, exist_ok=True)
-    decks.spiceinit(folder, osdi)
+    decks.spiceinit(root, folder, osdi)
     header = os.path.join(os.path.dirname(os.path.abspath(record_path)), record["header"])
 
     runs = []
@@ -142,8 +142,8 @@ def transistor_two_tone(record_path, out_folder, levels=TRANSISTOR_TWO_TONE_DBM)
     folder = os.path.join(out_folder, f"two_tone_{corner}")
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
-    decks.spiceinit(folder)
-    decks.spiceinit(model_folder, osdi)
+    decks.spiceinit(root, folder)
+    decks.spiceinit(root, model_folder, osdi)
     decks.run_all(model_folder, [(f"two_{index}", two_tone_deck(root, header, level, parameters=parameters,
                                                                 record=f"two_{index}.dat"))
                                  for index, level in enumerate(levels)])
