@@ -3,7 +3,7 @@ GPS L1 LNA macro datasheet
 
 gps_l1_lna is a low-noise amplifier hard macro on sky130A for the GPS L1 carrier at 1575.42 MHz, made for the receiver of a wearable tracker. It is a cascode common-source stage of nfet_01v8 with inductive source degeneration, biased by a constant-gm beta multiplier with its own start-up circuit. The antenna line reaches rf_in through an off-chip series inductor Lg, and rf_out drives the input of an on-chip mixer. For production test, an envelope detector and a transmission-gate mux bring either the RF level or a copy of the bias current out on one DC pin, test_pin, so the part can be screened without RF equipment at its output.
 
-The macro runs from one 1.8 V domain. M1's gate is biased from a cascoded replica of M1, so its current does not follow the supply, and the load resistor is built of the same unit as the beta multiplier's resistor, so the gain follows their ratio rather than the sheet resistance.
+The macro runs from one 1.8 V domain. M1's gate is biased from a cascoded replica of M1, so its current does not follow the supply, and the load resistor is built of the same unit as the beta multiplier's resistor, so the gain follows their ratio rather than the sheet resistance. A pair of diodes protects rf_in, Ls returns through a ground pin of its own (gnd_rf), and the macro carries 152 pF of supply decoupling, so it keeps its figures behind a package's bond wires.
 
 Block diagram
 -------------
@@ -11,16 +11,17 @@ Block diagram
 ::
 
    off-chip                      gps_l1_lna
-   50 ohm --Lg 19.72 nH--> rf_in --+-- lna_core (CB, RGS, M1, M2, RL, CT, RISO) --+--> rf_out
-            Q 30         pad 200 fF |        |src          |tank                 |    (mixer, 150 fF)
-                                    |      Ls 3.96 nH    Lload 9.9 nH to vdd     |
-                                    |                                            +--> env_detector --+
-   cgm_bias --> bias_mirror --> vgate, vcas (lna_core), vgb, nsink (env_detector)                    |
-                            --> icopy --------------------------------------------------------+      |
-   test_mode, test_sel --> mode_logic --> enables --> test_mux (two transmission gates) <-----+------+
+   50 ohm --Lg 14.58 nH--> rf_in --+-- esd_rf (diodes to vdd and vss)
+            Q 30         pad 200 fF +-- lna_core (CB, RGS, M1, M2, RL, CT, RISO, MD) --+--> rf_out
+                                    |        |src          |tank                     |    (mixer, 150 fF)
+                                    |      Ls 3.275 nH   Lload 9.9 nH to vdd         |
+                                    |      to gnd_rf                                 +--> env_detector --+
+   cgm_bias --> bias_mirror --> vgate, vcas (lna_core), vgb, nsink (env_detector)                        |
+                            --> icopy ------------------------------------------------------------+      |
+   test_mode, test_sel --> mode_logic --> enables --> test_mux (two transmission gates) <---------+------+
                                                           +--> test_pin (tester)
 
-Ls and Lload are part of the macro's netlist as lumped inductors of Q 8 (Ls from M1's source to vss, Lload from vdd to the tank node). Every figure in this datasheet assumes inductors of those values and that Q.
+Ls and Lload are part of the macro's netlist as lumped inductors of Q 8 (Ls from M1's source to gnd_rf, Lload from vdd to the tank node). Every figure in this datasheet assumes inductors of those values and that Q, and gnd_rf's own down-bond of 0.5 nH (Q 20) to the board's ground, which the match counts in series with Ls.
 
 Ports
 -----
@@ -41,10 +42,14 @@ Ports
      - ground
      - 0 V
      - Ground and substrate.
+   * - gnd_rf
+     - ground
+     - 0 V
+     - Return of Ls, on a bond wire of its own (0.5 nH), so that no ground inductance is shared between the input loop and the output.
    * - rf_in
      - RF input
      - DC-blocked on chip
-     - Gate of M1 through the on-chip DC block CB and RGS (8 ohm). Drive it from the 50 ohm line through Lg (19.72 nH, Q 30). The pad adds 200 fF.
+     - Gate of M1 through the on-chip DC block CB and RGS (8 ohm), with ESD diodes to vdd and vss (100 fF). Drive it from the 50 ohm line through Lg (14.58 nH, Q 30). The pad adds 200 fF.
    * - rf_out
      - RF output
      - DC level 20 to 40 mV below vdd
@@ -102,7 +107,7 @@ Operating conditions
    * - Ambient temperature
      - -20 to 85 C
    * - Source
-     - 50 ohm through Lg, 19.72 nH with Q 30, to the rf_in pad (200 fF)
+     - 50 ohm through Lg, 14.58 nH with Q 30, to the rf_in pad (200 fF)
    * - Load at rf_out
      - mixer input, 150 fF
    * - Load at test_pin
@@ -118,7 +123,7 @@ Electrical characteristics
 Typical performance
 -------------------
 
-Every figure is drawn by ``make datasheet`` and names its source and its run under the plot. Transistor figures come from the extracted layouts of lna_core, bias_mirror and env_detector with cgm_bias, test_mux and mode_logic on their schematics, and the output-power figure comes from the Verilog-A model.
+Every figure is drawn by ``make datasheet`` and names its source and its run under the plot. Transistor figures come from the extracted layouts of lna_core, esd_rf, bias_mirror and env_detector with cgm_bias, test_mux and mode_logic on their schematics, and the output-power figure comes from the Verilog-A model. The figures are taken with ideal vdd and vss; the rows that carry "in the package" in the table repeat gain, NF, S11 and mu behind 1 nH of bond wire on vdd and on vss.
 
 .. figure:: figures/gain_noise.png
 
@@ -126,7 +131,7 @@ Every figure is drawn by ``make datasheet`` and names its source and its run und
 
 .. figure:: figures/s11.png
 
-   Input reflection with the board's Lg from 1555 to 1595 MHz, each corner at both ends of temperature (-20 C dashed, 85 C solid).
+   Input reflection with the board's Lg from 1555 to 1595 MHz with rf_out into its own load (the mixer's 150 fF and the detector), each corner at both ends of temperature (-20 C dashed, 85 C solid).
 
 .. figure:: figures/mu.png
 
@@ -142,7 +147,7 @@ Every figure is drawn by ``make datasheet`` and names its source and its run und
 
 .. figure:: figures/startup.png
 
-   M1's current and the test copy after a 10 us supply ramp from 0 V, each corner at its own supply and temperature. M1's current overshoots to about twice its final value while the replica's cascode takes over, and it settles well inside the 20 us row.
+   M1's current and the test copy after a 10 us supply ramp from 0 V, each corner at its own supply and temperature. The grey bands are the final values each current is expected to reach, and the dashed line is the 20 us limit. M1's current overshoots by at most half of its final value (at ss_cold), because a clamp in bias_mirror holds its gate while the cascode bias rises.
 
 .. figure:: figures/detector_levels.png
 
@@ -155,15 +160,19 @@ Every figure is drawn by ``make datasheet`` and names its source and its run und
 Layout
 ------
 
-lna_core, bias_mirror and env_detector are drawn in Magic with the kit's own device generators. The pictures are drawn by ``make datasheet`` (through ``make layout-figures``) from the GDS that the layout scripts write, not from a simulation. cgm_bias, test_mux and mode_logic are simulated on their schematics.
+lna_core, esd_rf, bias_mirror and env_detector are drawn in Magic with the kit's own device generators. The pictures are drawn by ``make datasheet`` (through ``make layout-figures``) from the GDS that the layout scripts write, not from a simulation. cgm_bias, test_mux and mode_logic are simulated on their schematics.
 
 .. figure:: figures/lna_core_layout.png
 
-   lna_core, 131 x 72 um. M1 (151 fingers of 2 um, contacted at both ends) lies under its cascode M2, with the DC block CB at the left, the four cascode-gate MIMs along the top, and RL, RISO and the tank MIM above M2.
+   lna_core, 189 x 265 um. M1 (151 fingers of 2 um, contacted at both ends) lies under its cascode M2, with the DC block CB at the left, the four cascode-gate MIMs in a row above, RL, RISO and the tank MIM at the right and the supply decoupling across the top. Every RF return runs on wide straps to the vss edge at the left and the vdd edge at the right.
 
 .. figure:: figures/bias_mirror_layout.png
 
-   bias_mirror, 62.5 x 62.7 um. The PMOS units sit in six rows, symmetric about both axes, with dummies at each end, and the replica of M1 and its cascode are interdigitated in one row.
+   bias_mirror. The PMOS units sit in six rows, symmetric about both axes, with dummies at each end, and the replica of M1 and its cascode are interdigitated in one row.
+
+.. figure:: figures/esd_rf_layout.png
+
+   esd_rf, the diodes from rf_in to vss (left) and to vdd (right), with rf_in between them.
 
 .. figure:: figures/env_detector_layout.png
 
@@ -172,7 +181,7 @@ lna_core, bias_mirror and env_detector are drawn in Magic with the kit's own dev
 Two-port S-parameters
 ---------------------
 
-``make touchstone`` writes build/touchstone/gps_l1_lna_tt.s2p, gps_l1_lna_ss_cold.s2p and gps_l1_lna_ff_hot.s2p for system simulation. Each is the macro with its pad and without Lg, from 0.1 to 10 GHz at 40 points a decade, referred to 50 ohm, in normal mode and at its corner's own supply and temperature. The target runs the sparam testbench afresh at each corner with ``signoff sim`` on the extracted cells, because the whole sign-off run holds tt at the ends of temperature only. Port 1 is the rf_in pad and port 2 is rf_out with the mixer's 150 fF across it, and both ports are fed through 10 nF DC blocks. Each file's header repeats these conditions and names its run. Add Lg and the board's own parasitics outside the file.
+``make touchstone`` writes build/touchstone/gps_l1_lna_tt.s2p, gps_l1_lna_ss_cold.s2p and gps_l1_lna_ff_hot.s2p for system simulation. Each is the macro with its pad and without Lg, from 0.1 to 10 GHz at 40 points a decade, referred to 50 ohm, in normal mode and at its corner's own supply and temperature. The target runs the sparam testbench afresh at each corner with ``signoff sim`` on the extracted cells, because the whole sign-off run holds tt at the ends of temperature only. Port 1 is the rf_in pad, DC-coupled as the antenna's source is, and port 2 is rf_out with the mixer's 150 fF across it, fed through a 10 nF DC block. gnd_rf returns through its 0.5 nH down-bond, and vdd and vss are ideal. Each file's header repeats these conditions and names its run. Add Lg and the board's own parasitics outside the file. Note that S21 in these files is the transfer between two 50 ohm ports, a different figure from the gain of the table, which is rf_out over the source EMF with Lg on the board and rf_out loaded by the mixer's 150 fF and the detector alone.
 
 Sources of the figures
 ----------------------
@@ -180,7 +189,7 @@ Sources of the figures
 ``make datasheet`` reads the whole sign-off run (``make signoff``), the model's sweep files at tt and a sweep of its own, and names the run in every caption and in the table. The name is given as ``make datasheet RUN="..."``, or is taken from ``git describe`` of the checked-out commit when RUN is not given. The whole run must then have been made in that checkout. The target fails, and draws nothing, if any input is missing or does not parse, or if the whole run was made with a noise testbench that does not write the output noise.
 
 Extracted
-   lna_core, bias_mirror and env_detector are simulated from their extracted layouts (capacitance only), and cgm_bias, test_mux and mode_logic from their schematics, in every transistor figure and row. Capacitance-only extraction leaves out the resistance of wiring and poly contacts, and the kit's model carries no gate resistance, so the noise figure leaves out M1's own gate resistance (about 0.86 ohm, under 0.01 dB). The kit's extraction also reads every MIM about 4% high, which detunes the output by about 1.3%. The rows are met with both.
+   lna_core, esd_rf, bias_mirror and env_detector are simulated from their extracted layouts (capacitance only), and cgm_bias, test_mux and mode_logic from their schematics, in every transistor figure and row. Capacitance-only extraction leaves out the resistance of wiring and contacts, and the kit's model carries no gate resistance. ``make rc-check`` repeats the gain and noise rows with Magic's wire and contact resistance in lna_core and esd_rf (see the design notes for its figures). The kit's extraction also reads every MIM about 4% high, which detunes the output by about 1.3%. The rows are met with it.
 
 Model
    The output-power figure and the IIP3 and P1dB rows come from the Verilog-A model of the macro at tt. The rows that compare the model with the transistors are in the table, or among the rows not measured if the run has not measured them.

@@ -61,27 +61,63 @@ Stability of the extracted core
 
 Above the resonance of Ls with the source node's capacitance (Csb and the src wiring, near 5 GHz), M1's source looks capacitive and the gate sees a negative resistance of about -gm / (omega^2 Cgs Cs). On the schematic mu_min was only 1.03 at 10 GHz, and on the first extracted core the input's real part went negative from 7.9 GHz (mu -1.0). Two resistors mend it. RGS, 8 ohm of res_generic_po W 20 L 3.3 between the DC block and the gates, keeps the input's real part positive up to 10 GHz (3 ohm was not enough in a scratch sweep, 5 ohm was). RISO, 10 ohm between the tank and rf_out, costs about 0.05 dB into the mixer's 150 fF but damps the output's reflection at 10 GHz, where the tank is nearly lossless. mu_min is now 1.27 to 1.36. In a scratch sweep on the extracted core, 5 ohm of RGS cost 0.14 dB of gain and 0.13 dB of NF. Its poly contacts add about 5 ohm that the capacitance-only extraction does not see, and the script counts them.
 
-Gate resistance
----------------
+Silicon integration
+-------------------
 
-The kit's nfet_01v8 has rgatemod = 0 and extraction is capacitance only, so M1's own gate resistance is in no simulated netlist. The drawn M1 has every finger contacted at both ends of its poly, which gives an estimated 0.86 ohm (48.2 ohm per square over 2 um, one 152 ohm poly contact at each end, 151 fingers in parallel). Against the 460 ohm that the gate sees this adds under 0.01 dB of NF.
+Returns and wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Capacitance-only extraction sees no wire resistance. The first drawn lna_core returned CT and the cascode decoupling through the 0.23 um metal1 of the device guard rings to one small vss pin, 33 ohm away, and fed M1's 151 gates from one end of a bar (18.8 ohm), and with Magic's resistive extraction it lost 4.4 dB of gain. The redrawn cell returns CT to vdd and CC to vss on metal3 areas that merge into 7 um edge straps with four vss and five vdd pins, and RL's upper heads reach the vdd strap through a 14 x 9 um metal3 area. M1's gate bars carry via1 and via2 between the mid and src straps up to metal3 strips along their whole length, which RGS feeds from the left. src leaves M1 on 18 metal2 straps into a 74 x 22 um metal3 and metal4 strap, and the tank runs on a 4.5 um strap.
+
+``make rc-check`` (by hand, never in CI) extracts lna_core and esd_rf with Magic's wire resistance into build/rc, prints the resistance of each RF path of lna_core, and runs the gain and noise benches on that netlist and on the capacitance-only one. RC_TABLE
+
+Magic's resistive extraction ties a port with several labels to the label written last, so the pins beside CT and CC are written last. Without that, vdd to CT read 1.36 ohm and vss to CC 0.48 ohm although pins sat right beside them.
+
+RC_RESULT
+
+The earlier figures of the first drawn core were mostly device heads, not bars or rings: 15.7 of its 18.8 ohm gate path was RGS's own head. RGS is now drawn in five pieces of W 4 with two extra contact rows on each head, which takes a head from 14.6 to 2.6 ohm. The 5.3 ohm of RGS's contacts is what the contour script has always counted beside its 8 ohm body (13 ohm in all), so the gate-resistance estimate of the README (0.86 ohm for the fingers) is replaced by the extracted figure above.
+
+Package
+~~~~~~~
+
+A package puts bond wires in vdd and vss. With 1 nH on each, shared by the input loop and the output, mu fell below 1 at ff, -20 C, and with CT returned to vss the tank's current crossed the supply bond wires. Ls therefore returns to its own pin gnd_rf, whose 0.5 nH down-bond (Q 20) every bench carries (``rf_return`` in benches/fixture.spice), and CT returns to vdd, so the tank closes inside lna_core.
+
+MD, twelve nfet_01v8 of W 400 L 4 in 10 um fingers between vdd and vss, gives 152 pF of gate oxide in lna_core. It is sized by the supply ripple it leaves at 1575.42 MHz, at most -30 dB relative to the EMF: in a scratch sweep 100 pF left -32 dB but let the supply resonance with the bond wires (about 290 MHz for 150 pF) take mu to 0.99 at ff_hot near 355 MHz, where 150 pF and more kept mu above 1.24. The 4 um channel gives the bank about 0.2 ohm of series resistance (an estimate, since the kit's model charges the gate through no channel resistance), which with the bond wires' own loss damps that resonance. A 4 um channel also keeps the bank's gate resistance near 0.08 ohm.
+
+The package fixture (``package`` and ``package_input`` in benches/fixture.spice) puts 1 nH of Q 20 on vdd and on vss, with gnd_rf on its own 0.5 nH. The supply, the source with its Lg and the tester are on the board's ground, and rf_out, the mixer's 150 fF and the pad's 200 fF are on the chip's vss. PACKAGE_RESULT
+
+S11 is judged with rf_out into its own load (the mixer's 150 fF and the detector), not into a 50 ohm port. ngspice's .sp needs two ports and keeps a port's 50 ohm in every analysis, so the sparam benches take S11 from an .ac run with port 1 as a 1 V EMF behind 50 ohm (S11 = 2 v(board) - 1, written to s11.dat) and port 2's DC block set to 0 F. The block is set back to 10 nF for the two-port mu run.
+
+ESD at the antenna pin
+~~~~~~~~~~~~~~~~~~~~~~
+
+esd_rf puts DN (diode_pw2nd_05v5, vss to rf_in) and DP (diode_pd2nw_05v5, rf_in to vdd) at the pad. The kit's _esd variants are not used, because Magic's sky130 extraction knows only the plain diode types, so LVS could not match them. A 2 kV HBM zap drives 1.33 A through 1.5 kohm. Current handling goes with the junction's edge and capacitance with its area and edge, so both diodes are long narrow stripes: DN is four stripes of 0.45 x 12.5 um, each in its own ring (22.5 um2 and 103.6 um of edge), and DP four stripes of 0.63 x 12.5 um on shared n+ ring bars (31.5 um2 and 105 um). That is about 13 mA per um of edge at the peak, an estimate, since the kit gives no current rating (the kit's own minimal analog pad has about the same edge with twice the area). The pair reads 100.2 fF at tt (94.0 at ff_hot, 105.5 at ss_cold) in its own configuration, of which 56 fF is junction and 44 fF wiring, and the contour script takes 100 fF into Cp,fixed. The rf_in fingers run on metal3 and the rails on metal4, since the first drawing, with metal2 fingers, read 171 fF.
+
+The kit charges 182 ohm for a contact on n+ and 600 ohm on p+, and the diode models carry no series resistance, so the contacts are in no netlist. Counted in the GDS they come to about 3.2 ohm for DN and 3.0 ohm for DP. The metal alone, from a resistive extraction with diffusion, well and contact resistance set near zero in a scratch copy of Magic's technology file, is under 0.5 ohm for each diode (about 1.4 ohm for a single stripe). Magic's full resistive extraction reads 22 ohm from DN to vss, because it reaches each well terminal through the pwell sheet from one point, which is no physical forward-current path.
+
+benches/esd.sp zaps rf_in with 100 pF at 2 kV through 1.5 kohm and 7.5 uH of tester inductance, with the chip unpowered and its rail clamp as a bench model (off below 2.5 V, then 2 ohm, with its body diode). The esd_gate row holds M1's peak gate-source voltage to 6 V, which stands for the transient breakdown of the thin gate oxide, since the kit gives no figure. ESD_RESULT Every figure of the bench is an estimate: the diode models carry no high-current data and the oxide model no breakdown. With the kit's contact resistance added by hand to esd_rf at tt, the positive zap reads about 8.3 V (4.5 V for the negative one), since the 1.2 A peak drops about 3.7 V across DP's contacts on top of the diode and the bench's clamp. M1's gate is therefore not shown to survive 2 kV once the contacts are counted, and a lower-resistance discharge path or a secondary clamp at the gate is still to be designed. signoff/pending says so.
+
 
 Layout
 ------
 
-The three drawn cells are short Magic scripts in layout/ that place the kit's own device generators and wire them with plain paint. The pictures below come from ``make layout-figures`` on the GDS that those scripts write, not from any simulation.
+The four drawn cells are short Magic scripts in layout/ that place the kit's own device generators and wire them with plain paint. The pictures below come from ``make layout-figures`` on the GDS that those scripts write, not from any simulation.
 
 .. figure:: figures/lna_core_layout.png
 
-   lna_core, 131 x 72 um. M1 (151 fingers) lies under M2 (86 fingers), with both gate bars joined at each end of the rows. CB is at the left and the four CC along the top, with RL, RISO and CT above M2, RGS between CB and M1, and RB at the right.
+   lna_core, 189 x 265 um. M1 (151 fingers) lies under M2 (86 fingers), each with its gate bars fed along their length. CB and RGS (five pieces) are at the left, and src runs on a wide strap to the lower edge. The four CC sit in a row above, their bottom plates returning to the vss strap on the left edge. RL, RISO and CT are on the right, with CT's bottom plate merged into the vdd strap on the right edge. The twelve rows of MD fill the top between vdd and vss straps.
 
 .. figure:: figures/bias_mirror_layout.png
 
-   bias_mirror, 62.5 x 62.7 um. The PMOS units sit in six rows symmetric about both axes, with MR's double units around MV and MC and a dummy at each end. MREP and MRC are interdigitated in one row with dummies.
+   bias_mirror. The PMOS units sit in six rows symmetric about both axes, with MR's double units around MV and MC and a dummy at each end. MREP and MRC are interdigitated in one row with dummies, and the start-up clamp MCL sits at the lower right.
 
 .. figure:: figures/env_detector_layout.png
 
    env_detector, 31 x 35 um. The four sinks sit side by side with dummies, and the follower has its own guard ring.
+
+.. figure:: figures/esd_rf_layout.png
+
+   esd_rf. DN at the left and DP at the right, each in four stripes, with rf_in on metal3 fingers between them and the rails on metal4 fingers to the vss and vdd edges.
 
 doc/figures/contour.png is drawn by ``make contour-figure`` from the contour script's equations on the characterisation, not from a circuit simulation.
 
@@ -167,9 +203,30 @@ LNA core
 - **mid coupled 69 fF to src** in the first drawing, from the generator's full-length metal1 on every drain and source strip and from the src metal3 strap running along mid. mid stays on metal2 and the strips carry metal1 only on the half towards their bar, which gives 36 fF.
 - **Metal1 notches and ring corners** failed spacing in the first lna_core drawing (466 KLayout and 2330 Magic errors). One metal1 pad now covers both vias of a strip, and CT ties to the top side of M2's ring only.
 
+- **The redrawn gate feed cost about 1 dB of gain.** The strips and pads along both of M1's gate bars couple 43 fF to src, 30 fF to mid and 67 fF to ground (18, 20 and 52 fF in the first drawing), and the extracted gain at ff, -20 C, 1.62 V fell to 14.27 dB. The contour script now takes that wiring into M1's capacitances, and RL became three units beside a string of two (343 ohm) with Lg at 14.58 nH, which gives 15.16 dB there.
+- **Several vdd and vss pins did not lower the returns' resistance at first.** Magic's resistive extraction ties a port with several labels to the label written last, so the pins beside CT and CC are written last.
+- **MD's guard rings gave 93,000 resistors on vss** when contacted along every side, which slowed every resistive run. Contacting only the short sides failed LU.2 (396 errors), so the long sides carry contact islands every 12 um.
+- **CC's bottom plates sat 0.6 um from CB's (capm.2b and capm.11), and metal3 wider than 3 um needs 0.4 um of spacing (m3.3cd)** in the redrawn cell. The CC row moved up and MD's vss plates away from the vdd straps.
+
+Silicon integration
+~~~~~~~~~~~~~~~~~~~
+
+- **With 100 fF of diodes at the pad, the contour script found no point** at its -20 dB S11 target, because the real part at the pad peaks near 36 ohm with 345 fF on the pad side. The target is -15 dB.
+- **With the drawn wiring in the model, the least NF at 2.3 mA moved to 278 um and the output Q bound failed.** M1 is held at its drawn 151 fingers (``--fingers 151``), and the bound allows 0.3 dB at the MIM's spread instead of 0.25 dB.
+- **A 100 pF decoupling let mu fall to 0.99 near 355 MHz** at ff_hot in the package, at the supply's resonance with the bond wires. 150 pF and more keep it above 1.24, and MD is 152 pF.
+- **The sparam bench found a false operating point with rf_in at 2.5 V** once the diodes were at rf_in, since port 1 was DC-blocked and rf_in returned to ground only through 10 Mohm, which the diodes' leakage overcame. Port 1 now feeds the board side of Lg without a block, as the source does, and the bench prints v(rf_in).
+- **ngspice refused a lone port 2** ("incorrect port ordering") and keeps a port's 50 ohm in .ac runs, so the one-port S11 run sets port 2's block to 0 F instead of removing the port.
+- **The first esd_rf drawing read 171 fF against 93 fF of junction**, with metal2 fingers. rf_in now runs on metal3 fingers, the rails on metal4, and the stripes are shorter.
+- **Vias on the top and bottom bars of abutting diode rings collided at the corners** (mcon.2, met1.1, met1.2). Those bars stay on li.
+- **The diode generator set a fixed bounding box far off its arrays**, which made the GDS cell 26.7 um tall. The property is deleted after each device.
+- **The HBM bench's unpowered operating point failed** gmin and source stepping. The run starts from 0 V everywhere (uic), which is the unpowered chip.
+- **ngspice's reset clears the save list**, so the bench's probes read only the last point until the save followed the reset.
+
 Bias
 ~~~~
 
+- **M1 peaked at 3.4 to 4.1 times its final current in a 100 ns supply ramp** (11.0 mA at ff_hot), because the replica's feed pulled vrep to the rail while vcas was still low. MCL holds vrep (see Bias).
+- **The first MCL drawing failed metal1 spacing and area** where the generator's ring contacts met the bottom gate pads. The ring is contacted by hand through one mcon, and the bottom gate pads are joined by a bar.
 - **The plain beta multiplier was not constant-gm at L 0.15 um.** DIBL moved gm RB1 from 0.75 to 1.15 over the corners. Cascodes of the same unit hold the reference pair at equal VDS.
 - **A separate cascode bias branch had no headroom at 1.62 V.** The cascode gate of the reference is taken from a res_high_po string in the reference's own branch.
 - **Start-up fired late when the inverter sensed nbias.** It senses ncas, and a 5x5 um MIM kick capacitor to vdd turns the injector on during a fast ramp.
@@ -220,6 +277,8 @@ Testbenches and tools
 - **The contour check passed on missing values**, because vectors of the operating-point plot are out of scope in the noise plot. Values are carried in shell variables with failing sentinels.
 - **A plain diode could not bias the lna_core block bench**: at L 0.15 its current follows its VDS, and M1 got 1.35 mA. The bench uses seven M1 fingers under a cascode fed by a PTAT current.
 - **The start-up figure passed a dead bias** (10.6 us with the injector disconnected). Each current is now judged inside its expected band.
+- **A deck run by hand without ngbehavior=hsa read the ss_cold current 10% high.** Every make target and script that runs ngspice itself copies the project's .spiceinit into its run folder, and ``make rerun`` runs a signoff run folder again with it.
+- **``signoff sim`` exits 1 when a row is missed**, so make rc-check reads values.csv instead of the exit status.
 - **The crossings' 1 ms ramp can never meet the 20 us row**, which counts from the ramp's start. That ramp is judged by the project's own row of design/crossings.toml (10 us past the ramp's end).
 
 Known limits of the extraction
@@ -227,4 +286,4 @@ Known limits of the extraction
 
 The kit's Magic extraction counts the metal4 over metal3 inside a cap_mim_m3_1 as a wire capacitance on top of the MIM device (a lone 30 x 30 um MIM gives the device and 79 fF more, and plain metal4 over metal3 of the same overlap gives 78.6 fF). Every MIM therefore reads about 4.2% high: 127 fF on CB, 27 fF on CT and 316 fF on CC. The extra on the tank detunes the output by about 1.3%. The rows are met with it, and we have not worked round it.
 
-Capacitance-only extraction leaves out the resistance of the src strap's li half-strips (estimated under 0.1 ohm in series with M1's source), the replica's vss strap (about 0.4 mV of offset) and the poly contacts of RGS and RISO.
+Capacitance-only extraction, which every row is judged on, leaves out the resistance of the wiring and of the devices' own contacts. ``make rc-check`` shows what that costs in gain and NF (see Returns and wire resistance). The replica's vss strap in bias_mirror adds about 0.4 mV of offset (an estimate from the sheet resistance), and the ESD diodes' contacts are in no netlist (see ESD at the antenna pin).
