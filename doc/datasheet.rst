@@ -3,7 +3,7 @@ GPS L1 LNA macro datasheet
 
 gps_l1_lna is a low-noise amplifier hard macro on sky130A for the GPS L1 carrier at 1575.42 MHz, made for the receiver of a wearable tracker. It is a cascode common-source stage of nfet_01v8 with inductive source degeneration, biased by a constant-gm beta multiplier with its own start-up circuit. The antenna line reaches rf_in through an off-chip series inductor Lg, and rf_out drives the input of an on-chip mixer. For production test, an envelope detector and a transmission-gate mux bring either the RF level or a copy of the bias current out on one DC pin, test_pin, so the part can be screened without RF equipment at its output.
 
-The macro runs from one 1.8 V domain. M1's gate is biased from a cascoded replica of M1, so its current does not follow the supply, and the load resistor is built of the same unit as the beta multiplier's resistor, so the gain follows their ratio rather than the sheet resistance. A pair of diodes protects rf_in, Ls returns through a ground pin of its own (gnd_rf), and the macro carries 152 pF of supply decoupling, so it keeps its figures behind a package's bond wires.
+The macro runs from one 1.8 V domain. M1's gate is biased from a cascoded replica of M1, so its current does not follow the supply, and the load resistor is built of the same unit as the beta multiplier's resistor, so the gain follows their ratio rather than the sheet resistance. A diode to vdd and a grounded-gate NMOS to vss protect rf_in, Ls returns through a ground pin of its own (gnd_rf), and the macro carries 152 pF of supply decoupling, so it keeps its figures behind a package's bond wires.
 
 Block diagram
 -------------
@@ -11,7 +11,7 @@ Block diagram
 ::
 
    off-chip                      gps_l1_lna
-   50 ohm --Lg 14.58 nH--> rf_in --+-- esd_rf (diodes to vdd and vss)
+   50 ohm --Lg 14.58 nH--> rf_in --+-- esd_rf (diode to vdd, NMOS to vss)
             Q 30         pad 200 fF +-- lna_core (CB, RGS, M1, M2, RL, CT, RISO, MD) --+--> rf_out
                                     |        |src          |tank                     |    (mixer, 150 fF)
                                     |      Ls 3.275 nH   Lload 9.9 nH to vdd         |
@@ -49,7 +49,7 @@ Ports
    * - rf_in
      - RF input
      - DC-blocked on chip
-     - Gate of M1 through the on-chip DC block CB and RGS (8 ohm), with ESD diodes to vdd and vss (100 fF). Drive it from the 50 ohm line through Lg (14.58 nH, Q 30). The pad adds 200 fF.
+     - Gate of M1 through the on-chip DC block CB and RGS (8 ohm), with ESD devices to vdd and vss (100 fF). Drive it from the 50 ohm line through Lg (14.58 nH, Q 30). The pad adds 200 fF.
    * - rf_out
      - RF output
      - DC level 20 to 40 mV below vdd
@@ -172,7 +172,7 @@ lna_core, esd_rf, bias_mirror and env_detector are drawn in Magic with the kit's
 
 .. figure:: figures/esd_rf_layout.png
 
-   esd_rf, the diodes from rf_in to vss (left) and to vdd (right), with rf_in between them.
+   esd_rf, a grounded-gate NMOS from rf_in to vss (left) and a diode from rf_in to vdd (right), with rf_in between them.
 
 .. figure:: figures/env_detector_layout.png
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The LNA is a cascode of nfet_01v8 (M1 302 um in 151 fingers of 2 um, M2 172 um in 86 fingers) with Ls 3.16 nH and Lload 9.9 nH as lumped models of Q 8, and an off-chip Lg of 16.42 nH with Q 30. Ls returns to its own pin gnd_rf, whose down-bond (0.5 nH, Q 20) is part of every bench. A pair of the kit's diodes (esd_rf) protects rf_in. M1 runs at 2.3 mA at tt. Its gate is biased from a 24-finger replica of M1, cascoded at the same vcas as M2, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is four res_high_po units of W 1.41 L 4 um in parallel (300 ohm), the unit of which RB1 of the beta multiplier is built, so the gain follows RL/RB1 rather than the sheet resistance. Lload resonates with a 17.7 x 17.7 um MIM on the tank node, returned to vdd, and a 10 ohm resistor (RISO) isolates the tank from rf_out. A 8 ohm poly resistor (RGS) sits between the DC block and the gates. A 152 pF MOS decoupling between vdd and vss sits in lna_core. Unless a figure says otherwise, it comes from the run of ``make signoff`` on the extracted lna_core, esd_rf, bias_mirror and env_detector, with cgm_bias, test_mux and mode_logic on their schematics.
+The LNA is a cascode of nfet_01v8 (M1 302 um in 151 fingers of 2 um, M2 172 um in 86 fingers) with Ls 3.275 nH and Lload 9.9 nH as lumped models of Q 8, and an off-chip Lg of 14.58 nH with Q 30. Ls returns to its own pin gnd_rf, whose down-bond (0.5 nH, Q 20) is part of every bench. esd_rf (a diode to vdd and a grounded-gate NMOS to vss) protects rf_in. M1 runs at 2.3 mA at tt. Its gate is biased from a 24-finger replica of M1, cascoded at the same vcas as M2, through a 21 kohm and 0.82 pF filter and the 42 kohm RB of lna_core. RL is three res_high_po units of W 1.41 L 4 um in parallel with a string of two more (343 ohm), the unit of which RB1 of the beta multiplier is built, so the gain follows RL/RB1 rather than the sheet resistance. Lload resonates with a 17.7 x 17.7 um MIM on the tank node, returned to vdd, and a 10 ohm resistor (RISO) isolates the tank from rf_out. A 8 ohm poly resistor (RGS) sits between the DC block and the gates. A 152 pF MOS decoupling between vdd and vss sits in lna_core. Unless a figure says otherwise, it comes from the run of ``make signoff`` on the extracted lna_core, esd_rf, bias_mirror and env_detector, with cgm_bias, test_mux and mode_logic on their schematics.
 
 Sizing and the contour method
 -----------------------------
@@ -10,13 +10,13 @@ design/contour.py writes the power-constrained noise-optimisation contour method
 
 The gain model carries the loss of Lg, the pad and the DC block, RB, the gate resistance (RGS with its contacts, 13 ohm, plus 0.86 ohm of fingers contacted at both ends), Csb, gmb and gds of M1, and the cascode with its gate MIM and load. Its Miller factor is complex and comes from a three-node solution of the cascode, so the formula agrees with the script's nodal model of the whole core within 0.01 dB.
 
-Cp,fixed of equations 8-190 to 8-192 holds the pad (200 fF), the ESD diodes (100 fF) and CB's bottom plate (45 fF). Those 345 fF on the pad side limit the real part that M1 can present at the pad, so the match is a partial one (section 8.5.9) centred where the real part peaks. The script's S11 target is -15 dB for that reason, where a full match would have reached -20 dB. Ls is counted in series with gnd_rf's bond wire, 0.5 nH with its own loss at Q 20, so the built Ls is 0.5 nH shorter than the script's source inductance.
+Cp,fixed of equations 8-190 to 8-192 holds the pad (200 fF), esd_rf (100 fF) and CB's bottom plate with the rf_in wiring (27 fF, from the drawn core's extraction). Those 327 fF on the pad side limit the real part that M1 can present at the pad, so the match is a partial one (section 8.5.9) centred where the real part peaks. The script's S11 target is -15 dB for that reason, where a full match would have reached -20 dB. Ls is counted in series with gnd_rf's bond wire, 0.5 nH with its own loss at Q 20, so the built Ls is 0.5 nH shorter than the script's source inductance.
 
-With the diodes in, the least current that meets the targets is 2.05 mA with M1 at 238 um, S11 -15.1 dB and NF 1.89 dB. We build at 2.3 mA instead (``make contour-check`` runs the script with ``--ids 2.3e-3``), where the least NF falls at the same 302 um and 151 fingers as before. That keeps the drawn M1 and the bias, and the match has 0.8 dB more S11 margin at the typical corner, which the corners need. At that current the script picks Ls 3.16 nH and Lg 16.42 nH (19.72 nH without the diodes), RL, Lload and the tuning MIM are unchanged, and Lg's lower value costs 0.1 dB less of its loss.
+The drawn core's gate feed, with strips along both of M1's gate bars, adds 67 fF to ground, 43 fF to src and 30 fF to mid on M1's gate (its extraction). The script adds them to M1's Cgb, Cgs and Cgd, and takes gin's 12 fF, mid's 21 fF and the output wiring's 90 fF from the same extraction. With them the gain at a given RL is about 1 dB lower than the first drawn core's, so the gain target is now 16.0 dB, 0.5 dB above the 15.5 dB centre for M1's VDS, the corners, the supply ends and the mismatch centre, and RL may be whole units in parallel or such units beside one series string.
 
-The script picks the least current that meets NF 2.5 dB, IIP3 -11 dBm, Lg 20 nH and an output Q of 2.17, which loses 0.25 dB when the 11.5% MIM spread moves the resonance by 5.6%. It sets the gain with whole RL units. The gain target is 16.3 dB, 0.8 dB above the 15.5 dB centre we want over the corners: the core at 0.4 V of VDS sat 0.2 dB below the model at tt, the corners, supply ends and mismatch centre 0.2 dB lower, and the extracted core with its 2 um fingers simulated one by one a further 0.4 dB lower. The output wiring of 90 fF is the extraction of the first drawn core. The pick is M1 302 um at 2.3 mA, M2 172 um, Ls 3.96 nH, Lg 19.72 nH, four RL units, Lload 9.9 nH and a 17.7 x 17.7 um tuning MIM, and the product is built at exactly that point. doc/figures/contour.png is drawn by the same script (``make contour-figure``) from the characterisation, not from a circuit simulation.
+M1 stays at its drawn 151 fingers and 2.3 mA (``make contour-check`` runs the script with ``--ids 2.3e-3 --fingers 151``), and the script sizes the rest around it: Ls 3.275 nH, Lg 14.58 nH, RL of three units beside a string of two (343 ohm) and the same 17.7 x 17.7 um tuning MIM. The gain of 16.0 dB then raises the output Q to 2.25, which the script allows up to 0.3 dB of gain at the MIM's 11.5% spread (2.39). At 2.3 mA the least NF would fall at 278 um, 0.06 dB lower, and the least current that meets every target is 2.15 mA at 230 um. Neither is worth redrawing M1 and the replica for, and 2.3 mA keeps more S11 margin over the corners.
 
-``make contour-check`` simulates the point in ngspice at tt with a one-finger replica whose current is trimmed to the script's IDS and a cascode gate trimmed to the characterisation's VDS (1.464 V), the diodes as their 100 fF and gnd_rf's bond wire (a check of the equations, not the product). The run on 2026-12-23 gave:
+``make contour-check`` simulates the point in ngspice at tt with a one-finger replica whose current is trimmed to the script's IDS and a cascode gate trimmed to the characterisation's VDS (1.464 V), esd_rf as its 100 fF, the drawn wiring as capacitors and gnd_rf's bond wire (a check of the equations, not the product). The run on 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +28,14 @@ The script picks the least current that meets NF 2.5 dB, IIP3 -11 dBm, Lg 20 nH 
      - 2.30 mA
      - 2.30 mA
    * - Gain from the EMF
-     - 16.38 dB
-     - 16.17 dB
+     - 15.92 dB
+     - 15.72 dB
    * - Noise figure
-     - 1.97 dB
-     - 1.83 dB
+     - 2.31 dB
+     - 2.10 dB
    * - Worst S11, 1555 to 1595 MHz
-     - -15.5 dB
-     - -15.0 dB
+     - -15.3 dB
+     - -14.7 dB
 
 Against the first cut (M1 512 um at 4.2 mA, 7.91 mW, NF 1.19 dB and gain 15.5 dB at tt, all on the schematic), the macro now takes 5.19 mW at 1.8 V and 27 C, with NF 2.08 dB and a whole-circuit gain of 15.34 dB at tt on the extracted cells.
 
@@ -91,12 +91,15 @@ S11 is judged with rf_out into its own load (the mixer's 150 fF and the detector
 ESD at the antenna pin
 ~~~~~~~~~~~~~~~~~~~~~~
 
-esd_rf puts DN (diode_pw2nd_05v5, vss to rf_in) and DP (diode_pd2nw_05v5, rf_in to vdd) at the pad. The kit's _esd variants are not used, because Magic's sky130 extraction knows only the plain diode types, so LVS could not match them. A 2 kV HBM zap drives 1.33 A through 1.5 kohm. Current handling goes with the junction's edge and capacitance with its area and edge, so both diodes are long narrow stripes: DN is four stripes of 0.45 x 12.5 um, each in its own ring (22.5 um2 and 103.6 um of edge), and DP four stripes of 0.63 x 12.5 um on shared n+ ring bars (31.5 um2 and 105 um). That is about 13 mA per um of edge at the peak, an estimate, since the kit gives no current rating (the kit's own minimal analog pad has about the same edge with twice the area). The pair reads 100.2 fF at tt (94.0 at ff_hot, 105.5 at ss_cold) in its own configuration, of which 56 fF is junction and 44 fF wiring, and the contour script takes 100 fF into Cp,fixed. The rf_in fingers run on metal3 and the rails on metal4, since the first drawing, with metal2 fingers, read 171 fF.
+esd_rf puts two devices at the pad: DN, a grounded-gate nfet_01v8 from rf_in to vss (drains on rf_in, gate, sources and body on vss), and DP, a diode_pd2nw_05v5 from rf_in to vdd. A 2 kV HBM zap drives about 1.3 A through 1.5 kohm. A negative zap flows through DN's drain junction and channel, a positive one through DP into vdd and the chip's rail clamp. DN's own snapback would help the positive zap too, but BSIM4 does not model it, so the figures below leave it out.
 
-The kit charges 182 ohm for a contact on n+ and 600 ohm on p+, and the diode models carry no series resistance, so the contacts are in no netlist. Counted in the GDS they come to about 3.2 ohm for DN and 3.0 ohm for DP. The metal alone, from a resistive extraction with diffusion, well and contact resistance set near zero in a scratch copy of Magic's technology file, is under 0.5 ohm for each diode (about 1.4 ohm for a single stripe). Magic's full resistive extraction reads 22 ohm from DN to vss, because it reaches each well terminal through the pwell sheet from one point, which is no physical forward-current path.
+Current handling goes with a junction's edge and capacitance with its area and edge, and the pair must stay near the 100 fF that the input match takes into Cp,fixed. DP is four stripes of 0.63 x 12.5 um on shared n+ ring bars (31.5 um2, 105 um of edge). DN is W 52.8 L 0.25 in twelve fingers of 4.4 um, drawn as six units of two fingers with the drain in the middle of each ring (56 um of drain edge). At tt the pair reads 100 fF in its own configuration, 37 fF of DN, 22 fF of DP and 41 fF of wiring, and 103 and 98 fF at ss_cold and ff_hot. rf_in runs on metal3 fingers and the rails on metal4, since a first drawing with metal2 fingers read 171 fF.
 
-benches/esd.sp zaps rf_in with 100 pF at 2 kV through 1.5 kohm and 7.5 uH of tester inductance, with the chip unpowered and its rail clamp as a bench model (off below 2.5 V, then 2 ohm, with its body diode). The esd_gate row holds M1's peak gate-source voltage to 6 V, which stands for the transient breakdown of the thin gate oxide, since the kit gives no figure. ESD_RESULT Every figure of the bench is an estimate: the diode models carry no high-current data and the oxide model no breakdown. With the kit's contact resistance added by hand to esd_rf at tt, the positive zap reads about 8.3 V (4.5 V for the negative one), since the 1.2 A peak drops about 3.7 V across DP's contacts on top of the diode and the bench's clamp. M1's gate is therefore not shown to survive 2 kV once the contacts are counted, and a lower-resistance discharge path or a secondary clamp at the gate is still to be designed. signoff/pending says so.
+DN was first a diode_pw2nd_05v5, but the kit's model of that diode (a sidewall built-in potential of 0.2 V) stops ngspice's transient with "Timestep too small" as soon as the junction is forward-biased by about 0.1 V, at any tolerance. It broke the model bench's -18 dBm tone on the transistors, and a copy of the model with 0.6 V runs. The NMOS's drain junction is modelled by BSIM4 and runs. L is 0.25 um rather than 0.5 um because the kit's drain capacitance steps at VDS = 0 (19 fF over DN at ff_hot with L 0.5, 9 fF with L 0.25), which made the model bench's single tones and its AC gain differ by 0.06 dB at ff_hot. The block bench reads the pair 1 mV either side of vss for the same reason. The kit's _esd diode variants are not used, because Magic's sky130 extraction knows only the plain diode types.
 
+The kit charges 182 ohm for a contact on n+ and 600 ohm on p+, and the device models carry none of it, so the contacts are in no netlist. Counted in the GDS they come to about 5.0 ohm for DN (78 drain and 228 tap contacts) and 3.0 ohm for DP. The metal alone, from a resistive extraction with diffusion, well and contact resistance set near zero in a scratch copy of Magic's technology file, was under 0.5 ohm for each diode of the first drawing. Magic's full resistive extraction reads far more from a diode to its rail, because it reaches each well terminal through the well sheet from one point, which is no physical current path.
+
+benches/esd.sp zaps rf_in with 100 pF at 2 kV through 1.5 kohm and 7.5 uH of tester inductance, with the chip unpowered and its rail clamp as a bench model (off below 2.5 V, then 2 ohm, with its body diode). The esd_gate row holds M1's peak gate-source voltage to 6 V, which stands for the transient breakdown of the thin gate oxide, since the kit gives no figure. The positive zap gives 4.48 to 4.89 V over the corners and the negative one 4.23 to 4.50 V (rf_in reaches -5.5 V, mostly across the body resistance that BSIM4 gives each of DN's fingers). Every figure of the bench is an estimate: the models carry no high-current data, the oxide model no breakdown, and the clamp is a bench part. With the kit's contact resistance added by hand to the first esd_rf at tt, the positive zap read about 8.3 V (4.5 V for the negative one), since the 1.2 A peak drops about 3.7 V across DP's contacts on top of the diode and the bench's clamp. M1's gate is therefore not shown to survive 2 kV once the contacts are counted, and a lower-resistance discharge path or a secondary clamp at the gate is still to be designed. signoff/pending says so.
 
 Layout
 ------
@@ -117,7 +120,7 @@ The four drawn cells are short Magic scripts in layout/ that place the kit's own
 
 .. figure:: figures/esd_rf_layout.png
 
-   esd_rf. DN at the left and DP at the right, each in four stripes, with rf_in on metal3 fingers between them and the rails on metal4 fingers to the vss and vdd edges.
+   esd_rf. DN (six units of two NMOS fingers) at the left and DP (four diode stripes) at the right, with rf_in on metal3 fingers between them and the rails on metal4 fingers to the vss and vdd edges.
 
 doc/figures/contour.png is drawn by ``make contour-figure`` from the contour script's equations on the characterisation, not from a circuit simulation.
 
@@ -211,13 +214,15 @@ LNA core
 Silicon integration
 ~~~~~~~~~~~~~~~~~~~
 
-- **With 100 fF of diodes at the pad, the contour script found no point** at its -20 dB S11 target, because the real part at the pad peaks near 36 ohm with 345 fF on the pad side. The target is -15 dB.
+- **With esd_rf's 100 fF at the pad, the contour script found no point** at its -20 dB S11 target, because the real part at the pad peaks near 36 ohm with that much on the pad side. The target is -15 dB.
 - **With the drawn wiring in the model, the least NF at 2.3 mA moved to 278 um and the output Q bound failed.** M1 is held at its drawn 151 fingers (``--fingers 151``), and the bound allows 0.3 dB at the MIM's spread instead of 0.25 dB.
 - **A 100 pF decoupling let mu fall to 0.99 near 355 MHz** at ff_hot in the package, at the supply's resonance with the bond wires. 150 pF and more keep it above 1.24, and MD is 152 pF.
-- **The sparam bench found a false operating point with rf_in at 2.5 V** once the diodes were at rf_in, since port 1 was DC-blocked and rf_in returned to ground only through 10 Mohm, which the diodes' leakage overcame. Port 1 now feeds the board side of Lg without a block, as the source does, and the bench prints v(rf_in).
+- **The sparam bench found a false operating point with rf_in at 2.5 V** once the ESD diodes were at rf_in, since port 1 was DC-blocked and rf_in returned to ground only through 10 Mohm, which the diodes' leakage overcame. Port 1 now feeds the board side of Lg without a block, as the source does, and the bench prints v(rf_in).
 - **ngspice refused a lone port 2** ("incorrect port ordering") and keeps a port's 50 ohm in .ac runs, so the one-port S11 run sets port 2's block to 0 F instead of removing the port.
 - **The first esd_rf drawing read 171 fF against 93 fF of junction**, with metal2 fingers. rf_in now runs on metal3 fingers, the rails on metal4, and the stripes are shorter.
 - **Vias on the top and bottom bars of abutting diode rings collided at the corners** (mcon.2, met1.1, met1.2). Those bars stay on li.
+- **The kit's diode_pw2nd_05v5 stopped every transient that forward-biased it by about 0.1 V**, at any tolerance, and broke the model bench's -18 dBm tone. DN became a grounded-gate nfet_01v8 (see ESD at the antenna pin).
+- **With DN at L 0.5 the model bench failed at ff_hot**: its single tones and its AC gain differed by 0.06 dB, outside its own 0.05 dB slack, because the kit's drain capacitance steps at VDS = 0 and a tone averages both sides. L 0.25 halves the step.
 - **The diode generator set a fixed bounding box far off its arrays**, which made the GDS cell 26.7 um tall. The property is deleted after each device.
 - **The HBM bench's unpowered operating point failed** gmin and source stepping. The run starts from 0 V everywhere (uic), which is the unpowered chip.
 - **ngspice's reset clears the save list**, so the bench's probes read only the last point until the save followed the reset.
@@ -286,4 +291,4 @@ Known limits of the extraction
 
 The kit's Magic extraction counts the metal4 over metal3 inside a cap_mim_m3_1 as a wire capacitance on top of the MIM device (a lone 30 x 30 um MIM gives the device and 79 fF more, and plain metal4 over metal3 of the same overlap gives 78.6 fF). Every MIM therefore reads about 4.2% high: 127 fF on CB, 27 fF on CT and 316 fF on CC. The extra on the tank detunes the output by about 1.3%. The rows are met with it, and we have not worked round it.
 
-Capacitance-only extraction, which every row is judged on, leaves out the resistance of the wiring and of the devices' own contacts. ``make rc-check`` shows what that costs in gain and NF (see Returns and wire resistance). The replica's vss strap in bias_mirror adds about 0.4 mV of offset (an estimate from the sheet resistance), and the ESD diodes' contacts are in no netlist (see ESD at the antenna pin).
+Capacitance-only extraction, which every row is judged on, leaves out the resistance of the wiring and of the devices' own contacts. ``make rc-check`` shows what that costs in gain and NF (see Returns and wire resistance). The replica's vss strap in bias_mirror adds about 0.4 mV of offset (an estimate from the sheet resistance), and esd_rf's contacts are in no netlist (see ESD at the antenna pin).

@@ -35,7 +35,7 @@ The architecture was reviewed before any design work by reviewers who had only t
    * - R5
      - S-parameter ports load DC, so port 2 pulls rf_out to 0.94 V at ss_cold, M2 enters triode and mu passes falsely.
      - high
-     - Port 2 is DC-blocked by a 10 nF bench capacitor, and the sparam run prints the LNA drain current. Port 1 was blocked too until the ESD diodes came in (R33); it is now DC-coupled, as the source is.
+     - Port 2 is DC-blocked by a 10 nF bench capacitor, and the sparam run prints the LNA drain current. Port 1 was blocked too until the ESD devices came in (R33); it is now DC-coupled, as the source is.
      - sparam bench, mu row; its i_lna_ma equals the noise run's at each corner and temperature (2.051 and 2.051 mA at tt, -20 C)
    * - R6
      - Capacitance-only extraction and rgatemod = 0 leave no gate resistance in any judged netlist. Fingers of 10 um contacted at one end would add 1.5 dB that no run sees.
@@ -143,7 +143,7 @@ The second round also found an IIP3 of -0.8 dBm at tt from a transistor two-tone
 Review of the drawn core, and of the plan for silicon integration
 -----------------------------------------------------------------
 
-The drawn core was then read as a design review and simulated with what the benches had left out: the wire resistance of the layout, a package, ESD diodes and fast supply ramps. R23 to R27 come from the drawn core, R28 to R32 from the plan's mixer and power-down, R33 to R35 from running the README as a new user. R28 and R30 to R32 concern the mixer and power-down, which are not built yet; the mixer stands in signoff/pending.
+The drawn core was then read as a design review and simulated with what the benches had left out: the wire resistance of the layout, a package, ESD devices and fast supply ramps. R23 to R27 come from the drawn core, R28 to R32 from the plan's mixer and power-down, R33 to R35 from running the README as a new user. R28 and R30 to R32 concern the mixer and power-down, which are not built yet; the mixer stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ The drawn core was then read as a design review and simulated with what the benc
    * - R25
      - rf_in had no protection, so an HBM zap landed across CB and M1's gate oxide. Diodes of about 110 fF with the old Lg took S11 to -4.68 dB at ss, -20 C.
      - high
-     - esd_rf, a kit diode from rf_in to each rail, drawn, with its capacitance in the contour script's Cp,fixed and Lg re-tuned by the script to 16.42 nH.
-     - s11, nf and gain rows with the diodes in the extracted netlist; signoff/esd_rf.toml (DRC, LVS, its capacitance row and the planted fault); the esd bench (an estimate)
+     - esd_rf, drawn: a kit diode from rf_in to vdd and a grounded-gate nfet_01v8 to vss (the kit's N+/pwell diode model stops ngspice's transients once forward-biased), about 100 fF with its wiring, in the contour script's Cp,fixed, with Lg re-tuned by the script to 14.58 nH.
+     - s11, nf and gain rows with esd_rf in the extracted netlist; signoff/esd_rf.toml (DRC, LVS, its capacitance and conduction rows and the planted fault); the esd_gate row (an estimate, at most 6 V; the contacts' share is in signoff/pending)
    * - R26
      - In a 100 ns supply ramp M1 peaked at 11.0 mA at ff_hot (3.4 times its final current) and at 4.1 times at ss_cold, because the replica's PMOS feed rises before vcas.
      - medium
@@ -207,7 +207,7 @@ The drawn core was then read as a design review and simulated with what the benc
    * - R33
      - The S11 band run terminated rf_out in a 50 ohm port instead of its next stage.
      - medium
-     - S11 comes from an .ac run with rf_out into the mixer's 150 fF and the detector, written to s11.dat. mu keeps its two 50 ohm ports. Port 1 is DC-coupled, as the source is, since the diodes' leakage needs a DC path.
+     - S11 comes from an .ac run with rf_out into the mixer's 150 fF and the detector, written to s11.dat. mu keeps its two 50 ohm ports. Port 1 is DC-coupled, as the source is, since the ESD devices' leakage needs a DC path.
      - s11 and package_s11 rows; tests/test_measure_sparam.py
    * - R34
      - The Makefile's signoff recipe took tee's status, so a failed run was caught only by its last line.
