@@ -69,13 +69,78 @@ Returns and wire resistance
 
 Capacitance-only extraction sees no wire resistance. The first drawn lna_core returned CT and the cascode decoupling through the 0.23 um metal1 of the device guard rings to one small vss pin, 33 ohm away, and fed M1's 151 gates from one end of a bar (18.8 ohm), and with Magic's resistive extraction it lost 4.4 dB of gain. The redrawn cell returns CT to vdd and CC to vss on metal3 areas that merge into 7 um edge straps with four vss and five vdd pins, and RL's upper heads reach the vdd strap through a 14 x 9 um metal3 area. M1's gate bars carry via1 and via2 between the mid and src straps up to metal3 strips along their whole length, which RGS feeds from the left. src leaves M1 on 18 metal2 straps into a 74 x 22 um metal3 and metal4 strap, and the tank runs on a 4.5 um strap.
 
-``make rc-check`` (by hand, never in CI) extracts lna_core and esd_rf with Magic's wire resistance into build/rc, prints the resistance of each RF path of lna_core, and runs the gain and noise benches on that netlist and on the capacitance-only one. RC_TABLE
+``make rc-check`` (by hand, never in CI) extracts lna_core and esd_rf with Magic's wire resistance into build/rc, prints the resistance of each RF path of lna_core, and runs the gain and noise benches on that netlist and on the capacitance-only one.
+
+The run of 2026-12-23 on commit 373a18d read these resistances in lna_core, each from a port to the device terminals it feeds taken together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - ohm
+     - Path
+     - ohm
+   * - rf_in pin to CB's bottom plate
+     - 0.030
+     - tank pin to CT's top plate
+     - 0.077
+   * - CB's top plate to RGS
+     - 2.818
+     - tank pin to RL
+     - 4.058
+   * - RGS to M1's gates
+     - 4.747
+     - tank pin to RISO
+     - 5.424
+   * - src pin to M1's sources
+     - 0.771
+     - tank pin to M2's drains
+     - 2.543
+   * - M1's drains to M2's sources
+     - 2.161
+     - rf_out pin to RISO
+     - 5.330
+   * - vcas pin to CC's top plates
+     - 0.023
+     - vdd pin to CT's bottom plate
+     - 0.036
+   * - CC's top plates to M2's gates
+     - 3.182
+     - vdd pin to RL
+     - 3.701
+   * - vss pin to CC's bottom plates
+     - 0.035
+     - vdd pin to MD's gates, vss pin to MD's sources and drains
+     - 0.671, 0.172
+
+The returns now read 0.04 ohm (CT to vdd, CC to vss) and the tank 0.08 ohm to CT. The larger figures are mostly the devices' own heads and contacts, which Magic's resistive extraction includes: RGS's heads, M1's and M2's diffusion contacts (about 53 ohm a strip on mid), RISO's heads and RL's heads (which the kit's res_high_po model already carries, so Magic counts them twice).
 
 Magic's resistive extraction ties a port with several labels to the label written last, so the pins beside CT and CC are written last. Without that, vdd to CT read 1.36 ohm and vss to CC 0.48 ohm although pins sat right beside them.
 
-RC_RESULT
+The same run gave the gain and NF with wire resistance in lna_core and esd_rf beside the capacitance-only figures:
 
-The earlier figures of the first drawn core were mostly device heads, not bars or rings: 15.7 of its 18.8 ohm gate path was RGS's own head. RGS is now drawn in five pieces of W 4 with two extra contact rows on each head, which takes a head from 14.6 to 2.6 ohm. The 5.3 ohm of RGS's contacts is what the contour script has always counted beside its 8 ohm body (13 ohm in all), so the gate-resistance estimate of the README (0.86 ohm for the fingers) is replaced by the extracted figure above.
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Gain, resistive
+     - Gain, capacitance only
+     - NF, resistive
+     - NF, capacitance only
+   * - tt
+     - 15.33 dB
+     - 15.78 dB
+     - 2.23 dB
+     - 1.96 dB
+   * - ff_hot, -20 C, 1.62 V
+     - 14.74 dB
+     - 15.17 dB
+     - 1.80 dB
+     - 1.56 dB
+
+The aims were 0.3 dB of gain and 0.2 dB of NF, and the run misses them by 0.15 and 0.07 dB, so the gap stands in signoff/pending. Wiring is no longer the cause. In a run that shorted groups of resistors in the extracted netlist at tt (before the final RL and esd_rf), all the wiring together cost 0.02 dB of gain, RGS's heads 0.16 dB of gain and 0.14 dB of NF, the diffusion contacts of M1's source strips 0.12 dB, those on mid 0.11 dB and M1's gate heads 0.03 dB, and with every terminal of M1, M2, RGS, RISO and RL made ideal the two extractions agreed within 0.03 dB. RGS is already contacted 0.2 um from its body, the closest the rules allow, and fuller metal1 on M1's and M2's strips would win about 0.05 dB at the cost of the drain-to-source coupling that the first drawing had. The gain with every resistance in still meets the 14 dB row at ff_hot, -20 C, 1.62 V with 0.74 dB to spare. An earlier drawing, with the gate plate over M1 and four RL units, missed by about the same amount (0.42 dB and 0.24 dB).
+
+The earlier figures of the first drawn core were mostly device heads, not bars or rings: 15.7 of its 18.8 ohm gate path was RGS's own head. RGS is now drawn in five pieces of W 4 with two extra contact rows on each head, which takes a head from 14.6 to 2.6 ohm. The 5.3 ohm of RGS's two heads is what the contour script has always counted beside its 8 ohm body (13 ohm in all). The gate resistance that the README gives is now the extracted 4.75 ohm from RGS's gate end to M1's 151 gates (one RGS head, the strap and the fingers' contacts), in place of the 0.86 ohm that was estimated for the fingers alone.
 
 Package
 ~~~~~~~
@@ -84,7 +149,7 @@ A package puts bond wires in vdd and vss. With 1 nH on each, shared by the input
 
 MD, twelve nfet_01v8 of W 400 L 4 in 10 um fingers between vdd and vss, gives 152 pF of gate oxide in lna_core. It is sized by the supply ripple it leaves at 1575.42 MHz, at most -30 dB relative to the EMF: in a scratch sweep 100 pF left -32 dB but let the supply resonance with the bond wires (about 290 MHz for 150 pF) take mu to 0.99 at ff_hot near 355 MHz, where 150 pF and more kept mu above 1.24. The 4 um channel gives the bank about 0.2 ohm of series resistance (an estimate, since the kit's model charges the gate through no channel resistance), which with the bond wires' own loss damps that resonance. A 4 um channel also keeps the bank's gate resistance near 0.08 ohm.
 
-The package fixture (``package`` and ``package_input`` in benches/fixture.spice) puts 1 nH of Q 20 on vdd and on vss, with gnd_rf on its own 0.5 nH. The supply, the source with its Lg and the tester are on the board's ground, and rf_out, the mixer's 150 fF and the pad's 200 fF are on the chip's vss. PACKAGE_RESULT
+The package fixture (``package`` and ``package_input`` in benches/fixture.spice) puts 1 nH of Q 20 on vdd and on vss, with gnd_rf on its own 0.5 nH. The supply, the source with its Lg and the tester are on the board's ground, and rf_out, the mixer's 150 fF and the pad's 200 fF are on the chip's vss. With the package, at every corner and both ends of temperature, the gain is 15.05 to 15.90 dB (against 15.17 to 15.97 dB on ideal supplies), the NF 1.54 to 2.56 dB, S11 -9.3 to -8.5 dB, mu at least 1.14 and the supply ripple -37.8 to -36.7 dB of the EMF, all on the extracted cells. S11 has the thinnest margin, because the pad, CB's bottom plate and DN return through the vss bond wire while the source returns to the board. A smaller Lg helps the package's S11 and hurts the bare macro's (13.8 nH gave -9.0 and -11.4 dB at ff_hot, -20 C), and Lg stays at the contour script's 14.58 nH.
 
 S11 is judged with rf_out into its own load (the mixer's 150 fF and the detector), not into a 50 ohm port. ngspice's .sp needs two ports and keeps a port's 50 ohm in every analysis, so the sparam benches take S11 from an .ac run with port 1 as a 1 V EMF behind 50 ohm (S11 = 2 v(board) - 1, written to s11.dat) and port 2's DC block set to 0 F. The block is set back to 10 nF for the two-port mu run.
 
