@@ -128,8 +128,17 @@ class Point:
         return self.sample is None and not self.settings
 
 
-WHERE = re.compile(r"(?P<corner>\w+?)(?P<settings>(?: [a-z_][a-z0-9_]*=-?\d+(?:\.\d+)?)*)"
+WHERE = re.compile(r"(?P<corner>\w+?)(?P<settings>(?: [a-z_][a-z0-9_]*=-?\d+(?:\.\d+)?(?:[a-z]+)?)*)"
                    r"(?: sample (?P<sample>\d+))?(?:, (?P<statistic>.+))?")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number with ngspice's scale suffix, such as 100n or 10u."""
+    match = re.fullmatch(r"(-?\d+(?:\.\d+)?)([a-z]*)", text)
+    if not match or match[2] not in SCALE:
+        raise DatasheetError(f"'{text}' is not a number with a scale ngspice knows")
+    return float(match[1]) * SCALE[match[2]]
 
 
 def parse_where(text, corners):
@@ -137,7 +146,7 @@ def parse_where(text, corners):
     if not match or match["corner"] not in corners:
         raise DatasheetError(f"point '{text}' names no corner of the configuration")
     corner = corners[match["corner"]]
-    settings = tuple((name, float(value)) for name, value in
+    settings = tuple((name, spice_number(value)) for name, value in
                      (pair.split("=") for pair in match["settings"].split()))
     given = dict(settings)
     return Point(match["corner"], float(given.get("temp", corner["temp"])), float(given.get("vdd", corner["vdd"])),
@@ -702,6 +711,10 @@ def conditions_text(points, corners):
             parts.append(join_words(f"{temp:g}" for temp in sorted({point.temp for point in points})) + " C")
         if "vdd" in settings:
             parts.append(join_words(f"{vdd:g}" for vdd in sorted({point.vdd for point in points})) + " V")
+        if "ramp" in settings:
+            ramps = sorted({value for point in points for name, value in point.settings if name == "ramp"})
+            parts.append(join_words(f"{value * 1e9:g} ns" if value < 1e-6 else f"{value * 1e6:g} us"
+                                    for value in ramps) + " supply ramps")
         text = ", ".join(parts)
     samples = {point.sample for point in points if point.sample is not None}
     if samples:

@@ -147,7 +147,7 @@ Every figure is drawn by ``make datasheet`` and names its source and its run und
 
 .. figure:: figures/startup.png
 
-   M1's current and the test copy after a 10 us supply ramp from 0 V, each corner at its own supply and temperature. The grey bands are the final values each current is expected to reach, and the dashed line is the 20 us limit. M1's current overshoots by at most half of its final value (at ss_cold), because a clamp in bias_mirror holds its gate while the cascode bias rises.
+   M1's current and the test copy after a 10 us supply ramp from 0 V, each corner at its own supply and temperature. The grey bands are the final values each current is expected to reach, and the dashed line is the 20 us limit. M1's current peaks at 1.5 times its final value at most (at ss_cold), because a clamp in bias_mirror holds its gate while the cascode bias rises.
 
 .. figure:: figures/detector_levels.png
 

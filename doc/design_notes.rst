@@ -37,7 +37,7 @@ M1 stays at its drawn 151 fingers and 2.3 mA (``make contour-check`` runs the sc
      - -15.3 dB
      - -14.7 dB
 
-Against the first cut (M1 512 um at 4.2 mA, 7.91 mW, NF 1.19 dB and gain 15.5 dB at tt, all on the schematic), the macro now takes 5.19 mW at 1.8 V and 27 C, with NF 2.08 dB and a whole-circuit gain of 15.34 dB at tt on the extracted cells.
+Against the first cut (M1 512 um at 4.2 mA, 7.91 mW, NF 1.19 dB and gain 15.5 dB at tt, all on the schematic), the macro now takes 5.27 mW at 1.8 V and 27 C, with NF 1.95 dB and a whole-circuit gain of 15.75 dB at tt on the extracted cells.
 
 The earlier 1.8 dB shortfall of the script came from its gain model, not from the device capacitances. It left out Lg's loss (0.61 dB), the DC block (0.09 dB) and the cascode gate's impedance (0.23 dB), and its formula missed Csb, gds and Cdb of M1 (0.53 dB). That point also sat at RS,max, where small model errors move RS,eq, and so the gain, a long way.
 
@@ -52,7 +52,7 @@ vcas is a diode copy of M2 at M2's current density over a 17 kohm res_high_po dr
 
 The mismatch sigma of M1's current is 3.2 to 4.4% over the corners and that of the test copy 2.1 to 3.0% (the lna_current_spread and copy_current_spread rows, 20 samples each). The replica (48 um) is the largest share of it.
 
-vcas is fed from pbias through four PMOS units and carries 7.2 pF of decoupling in lna_core, so it rises far more slowly than the replica's feed of 36 double units. Until vcas is up, the replica's cascode MRC is off, and the feed would pull vrep, and through RF and RB M1's gate, towards the rail. M1 then peaked at 3.4 to 4.1 times its final current in a 100 ns ramp (11.0 mA at ff_hot) and at 1.8 and 2.6 times in a 10 us ramp (tt, ss_cold). MCL, a diode-connected nfet_01v8 of W 6 L 0.3 from vrep to the replica's drain, hands the feed to MREP while MRC is off, so vrep starts near its final value. In operation it sees about 0.35 V and stays off (the final currents are the same to four digits with and without it). M1's peak over its final value is now at most 1.16 at tt, 1.50 at ss_cold and 1.04 at ff_hot over both ramps (the startup_peak row, at most 2).
+vcas is fed from pbias through four PMOS units and carries 7.2 pF of decoupling in lna_core, so it rises far more slowly than the replica's feed of 36 double units. Until vcas is up, the replica's cascode MRC is off, and the feed would pull vrep, and through RF and RB M1's gate, towards the rail. M1 then peaked at 3.4 to 4.1 times its final current in a 100 ns ramp (11.0 mA at ff_hot) and at 1.8 and 2.6 times in a 10 us ramp (tt, ss_cold). MCL, a diode-connected nfet_01v8 of W 6 L 0.3 from vrep to the replica's drain, hands the feed to MREP while MRC is off, so vrep starts near its final value. In operation it sees about 0.35 V and stays off (the final currents are the same to four digits with and without it). M1's peak over its final value is now at most 1.22 at tt, 1.51 at ss_cold and 1.03 at ff_hot over both ramps, on the extracted cells (the startup_peak row, at most 2).
 
 Each current is judged by the startup bench only inside a stated band (M1 1.2 to 3.6 mA, copy 6.5 to 21 uA), so a dead bias reads 30 us. With the start-up injector disconnected, the bias stays dead at tt and ss_cold and starts on its own at ff_hot, which the planted fault injector_disconnected shows in every run.
 
@@ -205,7 +205,7 @@ model/gps_l1_lna.va is the macro's RF path from rf_in to rf_out for OpenVAF. The
 
 The model bench (``python3 -m gpslna.model bench``) fits every parameter at the corner in hand from its own block quantity on the transistors, never by tuning the model's gain. The input impedance comes from .ac with the output loaded by the mixer's 150 fF, fitted over 40 MHz either side of the carrier. The output impedance comes from a copy with the source and board at the input, fitted over 100 MHz either side. gm comes from a third copy with rf_out shorted for RF, and the noise voltage from the transistors' input-referred noise less the board's own. gm3 comes from four single tones at -32, -26, -22 and -18 dBm on the transistors (8 ns of settling and 16 periods each), whose gain against level is fitted with a cubic and a fifth-order term. The compiled model is then run with the same source, board and load, and the gain error is the worst of the AC gain and the four single-tone gains at the carrier. Its IIP3 comes from a two-tone transient on the model (1575 and 1580 MHz at -30 dBm each, a 200 ns window after 20 ns of settling).
 
-.. list-table:: Fitted parameters, extracted cells
+.. list-table:: Fitted parameters, extracted cells, whole sign-off run on commit 373a18d
    :header-rows: 1
 
    * - Corner
@@ -219,39 +219,39 @@ The model bench (``python3 -m gpslna.model bench``) fits every parameter at the 
      - r_out (ohm)
      - noise (nV/sqrt(Hz))
    * - tt
-     - 87.2
-     - 387
-     - 18.4
-     - -0.034
-     - 184
+     - 54.9
+     - 524
+     - 18.9
+     - -0.032
+     - 198
      - 8.03
-     - 999
-     - 37.2
-     - 0.995
+     - 1045
+     - 39.5
+     - 0.848
    * - ss_cold
-     - 88.2
-     - 400
-     - 18.6
-     - -0.049
-     - 185
-     - 6.98
-     - 1284
-     - 52.9
-     - 0.975
+     - 56.2
+     - 539
+     - 19.4
+     - -0.050
+     - 194
+     - 6.67
+     - 1397
+     - 61.0
+     - 0.829
    * - ff_hot
-     - 86.8
-     - 374
-     - 19.0
-     - -0.021
-     - 173
-     - 8.65
-     - 823
-     - 29.1
-     - 1.013
+     - 53.4
+     - 511
+     - 19.4
+     - -0.017
+     - 188
+     - 8.73
+     - 859
+     - 29.5
+     - 0.866
 
 l_in fits to zero at every corner, because the macro's reactance rises more slowly than a capacitor's over the band. The split of the output between r_out and the tank is only loosely set by the data (the circuit's RISO is 10 ohm), but the gain depends only on the output impedance and the short-circuit current, which the data fix.
 
-In runs of the bench by hand (``signoff sim ... model``) the gain error was 0.09 dB at tt, 0.11 dB at ss_cold and 0.07 dB at ff_hot, with the model's IIP3 at -2.5, -3.7 and -0.7 dBm. The model's noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise. ``make model-two-tone`` runs two tones on the extracted transistors at tt (1575 and 1580 MHz, 220 ns of tone, reltol 1e-6, vntol 1e-8, 5 ps steps, resampled to 0.5 ps) beside the model. The transistors give an IIP3 of -2.72 dBm at -25 dBm a tone and -2.70 dBm at -20 dBm a tone, against -2.54 and -2.70 dBm from the model, so the model is up to 0.2 dB optimistic. That is 2 dB below the -0.8 dBm that an earlier two-tone estimate of the plan gave, and still 9 dB above the -12 dBm stretch row.
+In the whole sign-off run on commit 373a18d the gain error was 0.17 dB at tt, 0.20 dB at ss_cold and 0.12 dB at ff_hot, with the model's IIP3 at -1.5, -3.0 and +1.1 dBm. The model's noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise. ``make model-two-tone`` runs two tones on the extracted transistors at tt (1575 and 1580 MHz, 220 ns of tone, reltol 1e-6, vntol 1e-8, 5 ps steps, resampled to 0.5 ps) beside the model, at -25 and -20 dBm a tone. On the design before the ESD devices, the redrawn core and the new RL, the transistors gave an IIP3 of -2.72 and -2.70 dBm against -2.54 and -2.70 dBm from the model, so the model was up to 0.2 dB optimistic. That was 2 dB below the -0.8 dBm that an earlier two-tone estimate of the plan gave, and 9 dB above the -12 dBm stretch row. The target has not been run again on this design.
 
 ``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -8 dBm give the input 1 dB compression point (-12.1 dBm at tt, -13.3 at ss_cold, -10.3 at ff_hot), and two tones from -40 to -12 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope (-2.47, -3.65 and -0.66 dBm). The sweeps stop there because the model's cubic folds back past its peak output, where the transistors do not.
 
@@ -347,7 +347,7 @@ Testbenches and tools
 - **The contour check passed on missing values**, because vectors of the operating-point plot are out of scope in the noise plot. Values are carried in shell variables with failing sentinels.
 - **A plain diode could not bias the lna_core block bench**: at L 0.15 its current follows its VDS, and M1 got 1.35 mA. The bench uses seven M1 fingers under a cascode fed by a PTAT current.
 - **The start-up figure passed a dead bias** (10.6 us with the injector disconnected). Each current is now judged inside its expected band.
-- **A deck run by hand without ngbehavior=hsa read the ss_cold current 10% high.** Every make target and script that runs ngspice itself copies the project's .spiceinit into its run folder, and ``make rerun`` runs a signoff run folder again with it.
+- **A deck run by hand without ngbehavior=hsa read the ss_cold current 10% high.** Every make target and script that runs ngspice itself copies the project's .spiceinit into its run folder, and ``make rerun`` runs a signoff run folder again with it. On the gain run at ss_cold, -20 C, 1.62 V of the whole sign-off run, ``make rerun`` gives 1.78116 mA and 15.5877 dB, the figures signoff logged to the last digit (and at tt, -20 C, 1.62 V 2.03834 mA and 15.5621 dB, again equal). The same deck without hsa reads 1.96915 mA and 15.8791 dB.
 - **``signoff sim`` exits 1 when a row is missed**, so make rc-check reads values.csv instead of the exit status.
 - **The crossings' 1 ms ramp can never meet the 20 us row**, which counts from the ramp's start. That ramp is judged by the project's own row of design/crossings.toml (10 us past the ramp's end).
 

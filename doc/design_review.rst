@@ -138,7 +138,7 @@ The first whole circuit was simulated and read again against the plan, and the p
      - Lload is 9.9 nH, tuned by a 17.7 x 17.7 um MIM in lna_core.
      - gain rows at every corner
 
-The second round also found an IIP3 of -0.8 dBm at tt from a transistor two-tone and judged it sound. On the extracted cells, ``make model-two-tone`` reads -2.7 dBm (1575 and 1580 MHz at -25 and -20 dBm a tone, reltol 1e-6), 9 dB above the -12 dBm stretch row, and the Verilog-A model, which the iip3 row reads, gives -2.5 dBm there.
+The second round also found an IIP3 of -0.8 dBm at tt from a transistor two-tone and judged it sound. On the extracted cells of the design before the ESD devices and the redrawn core, ``make model-two-tone`` read -2.7 dBm (1575 and 1580 MHz at -25 and -20 dBm a tone, reltol 1e-6), 9 dB above the -12 dBm stretch row, and the Verilog-A model, which the iip3 row reads, gave -2.5 dBm there.
 
 Review of the drawn core, and of the plan for silicon integration
 -----------------------------------------------------------------
@@ -158,12 +158,12 @@ The drawn core was then read as a design review and simulated with what the benc
      - Magic's wire-resistance extraction of the first drawn lna_core put 33 ohm between CT's and the cascode decoupling's bottom plates and the one small vss pin (through the 0.23 um metal1 of the guard rings) and 18.8 ohm between RGS and M1's 151 gates along a bar fed from one end. Simulated on that netlist the gain was 11.01 dB at tt (15.38 dB capacitance only) and NF 3.31 dB (2.08 dB).
      - high
      - lna_core was redrawn: CT, CC, RL's vdd end and the decoupling return on straps of 5 um or more to several vdd and vss pins, M1's gate is fed by a strap over both gate bars with vias along them, and tank, src and rf_in are wide. CT returns to vdd (R29).
-     - ``make rc-check`` (by hand: lna_core and esd_rf extracted with wire resistance, gain and noise benches at tt and at ff_hot, -20 C, 1.62 V against the capacitance-only figures); the return-resistance table in doc/design_notes.rst
+     - ``make rc-check`` (by hand: lna_core and esd_rf extracted with wire resistance, gain and noise benches at tt and at ff_hot, -20 C, 1.62 V against the capacitance-only figures: 0.45 and 0.43 dB of gain and 0.27 and 0.25 dB of NF, so the aims of 0.3 and 0.2 dB are missed and stand in signoff/pending, while the resistive gain of 14.74 dB at ff_hot, -20 C, 1.62 V still meets its row); the return-resistance table in doc/design_notes.rst (returns 0.04 ohm)
    * - R24
      - With 1 nH on vdd and on vss, shared by the input loop and the output, mu fell to 0.876 at 3.16 GHz (ff, -20 C).
      - high
      - Ls returns to its own pin gnd_rf, whose 0.5 nH down-bond every bench models and the contour script counts in series with Ls (the built Ls is 3.16 nH). A 152 pF MOS decoupling sits between vdd and vss in lna_core.
-     - package_mu row (benches/package_sparam.sp with the package fixture of benches/fixture.spice) at every corner and both ends of temperature
+     - package_mu row (benches/package_sparam.sp with the package fixture of benches/fixture.spice) at every corner and both ends of temperature: 1.14 at least, extracted
    * - R25
      - rf_in had no protection, so an HBM zap landed across CB and M1's gate oxide. Diodes of about 110 fF with the old Lg took S11 to -4.68 dB at ss, -20 C.
      - high
@@ -173,12 +173,12 @@ The drawn core was then read as a design review and simulated with what the benc
      - In a 100 ns supply ramp M1 peaked at 11.0 mA at ff_hot (3.4 times its final current) and at 4.1 times at ss_cold, because the replica's PMOS feed rises before vcas.
      - medium
      - MCL, a diode across the replica's cascode in bias_mirror, hands the feed to the replica while vcas is low, so vrep starts near its final value.
-     - startup_peak row (M1's peak over its final value at most 2, 100 ns and 10 us ramps, every corner); tests/test_measure_startup.py
+     - startup_peak row (M1's peak over its final value at most 2, 100 ns and 10 us ramps, every corner: 1.00 to 1.51 on the extracted cells); tests/test_measure_startup.py
    * - R27
      - A deck run by hand without ngbehavior=hsa read the ss_cold current 10% high (1.93 against 1.75 mA).
      - medium
      - One .spiceinit at the project's root (hsa, one thread), copied into every folder where a make target or a script runs ngspice.
-     - ``make rerun`` runs a signoff run folder again by plain ngspice with that .spiceinit and prints both figures (design notes)
+     - ``make rerun`` runs a signoff run folder again by plain ngspice with that .spiceinit and prints both figures: 2.03834 mA and 15.5621 dB at tt, -20 C, 1.62 V, equal to signoff's (design notes)
    * - R28
      - M3 of the mixer as budgeted has a gate-referred IIP3 of 0.47 to 0.86 V, so the cascade reaches only -14.5 to -16 dBm.
      - high
@@ -188,7 +188,7 @@ The drawn core was then read as a design review and simulated with what the benc
      - With CT returned to vss while Lload and RL return to vdd, the tank's current crosses the supply bond wires, and the package took the schematic gain to 13.92 dB at ss, 85 C, 1.98 V.
      - high
      - CT returns to vdd, and the decoupling is sized for a vdd ripple of at most -30 dB of the EMF.
-     - package_gain, package_nf, package_s11, package_mu and package_ripple rows at every corner and both ends of temperature (and of supply for gain and ripple)
+     - package_gain, package_nf, package_s11, package_mu and package_ripple rows at every corner and both ends of temperature (and of supply for gain and ripple): gain 15.05 dB, NF 2.56 dB, S11 -8.5 dB, mu 1.14 and ripple -36.7 dB at worst, extracted
    * - R30
      - Power-down as planned would hold the start-up injector off against a fully-on PMOS and draw up to 4.8 uA.
      - high
