@@ -54,7 +54,7 @@ LOGIC_BENCHES = {
 
 EXTRACTED = "extracted"
 SOURCE_TEXT = {
-    EXTRACTED: "extracted lna_core, bias_mirror and env_detector (capacitance only), the rest on schematics",
+    EXTRACTED: "extracted {drawn} (capacitance only), the rest on schematics",
     "schematic": "every cell on its schematic",
     "model": "Verilog-A model",
 }
@@ -1001,6 +1001,7 @@ def main():
 
     try:
         config = load_config()
+        SOURCE_TEXT[EXTRACTED] = SOURCE_TEXT[EXTRACTED].format(drawn=join_words(drawn_cells(config)))
         {"sweep": sweep, "write": write, "touchstone": touchstone}[arguments.step](arguments, config)
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet {arguments.step}: {error}", file=sys.stderr)
