@@ -22,7 +22,7 @@ WORKERS = 2
 
 # rows that judge each bench, and the slow ramp's own row
 BENCH_ROWS = {"gain": ("gain", "gain_high"), "package_gain": ("package_gain", "package_ripple"),
-              "detector": ("detector",), "startup": ("startup", "startup_peak")}
+              "detector": ("detector",), "startup": ("startup",)}
 SLOW_RAMP_ROW = "startup_slow_ramp"
 
 
@@ -70,7 +70,8 @@ def runs():
             listed.append(Run(crossing, bench, crossing, {}, BENCH_ROWS[bench]))
 
     # fast and slow supply ramps
-    for ramp, rows in (("100n", BENCH_ROWS["startup"]), ("1m", (SLOW_RAMP_ROW, "startup_peak"))):
+    # The peak row sets ramps of its own, so it is judged at the ramp crossings alone.
+    for ramp, rows in (("100n", ("startup", "startup_peak")), ("1m", (SLOW_RAMP_ROW, "startup_peak"))):
         for corner in ("tt", "ss_cold", "ff_hot"):
             listed.append(Run(f"ramp_{ramp}", "startup", corner, {"ramp": ramp}, rows))
     return listed
@@ -100,7 +101,8 @@ def run_all():
         if code and run.crossing == "ramp_1m":
             note = " (expected: the 20 us startup row counts from the ramp's start, the table judges its own 1010 us row)"
         elif code:
-            note = " (a row missed at this crossing, which the table shows)"
+            note = (" (some row of the bench missed or was not measured here; the table judges the rows it lists,"
+                    " and the slow ramp's 1010 us row reads a fast ramp's settling as a wrong unit)")
         print(f"{run.crossing:18} {run.bench:9} {run.key:32} exit {code}{note}")
 
     record = {"date": started.date().isoformat(), "commit": _commit(),
