@@ -253,7 +253,7 @@ l_in fits to zero at every corner, because the macro's reactance rises more slow
 
 In the whole sign-off run on commit 373a18d the gain error was 0.17 dB at tt, 0.20 dB at ss_cold and 0.12 dB at ff_hot, with the model's IIP3 at -1.5, -3.0 and +1.1 dBm. The model's noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise. ``make model-two-tone`` runs two tones on the extracted transistors at tt (1575 and 1580 MHz, 220 ns of tone, reltol 1e-6, vntol 1e-8, 5 ps steps, resampled to 0.5 ps) beside the model, at -25 and -20 dBm a tone. On the design before the ESD devices, the redrawn core and the new RL, the transistors gave an IIP3 of -2.72 and -2.70 dBm against -2.54 and -2.70 dBm from the model, so the model was up to 0.2 dB optimistic. That was 2 dB below the -0.8 dBm that an earlier two-tone estimate of the plan gave, and 9 dB above the -12 dBm stretch row. The target has not been run again on this design.
 
-``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -8 dBm give the input 1 dB compression point (-12.1 dBm at tt, -13.3 at ss_cold, -10.3 at ff_hot), and two tones from -40 to -12 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope (-2.47, -3.65 and -0.66 dBm). The sweeps stop there because the model's cubic folds back past its peak output, where the transistors do not.
+``make model-sweeps`` fits the model at each corner and sweeps it for the datasheet: single tones from -40 to -8 dBm give the input 1 dB compression point, and two tones from -40 to -12 dBm a tone give the IIP3 read at -40 dBm after a check of the 3:1 slope. In the clean clone of commit 373a18d they gave -11.2 dBm and -1.5 dBm at tt, -12.6 and -3.0 dBm at ss_cold and -8.5 and +1.2 dBm at ff_hot. The sweeps stop there because the model's cubic folds back past its peak output, where the transistors do not.
 
 Failures met
 ------------

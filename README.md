@@ -16,7 +16,7 @@ Loch-Heron is a low-noise amplifier for the GPS L1 carrier (1575.42 MHz) on sky1
                                                         +--> test_pin (tester, 10 pF)
 ```
 
-M1 (302 um in 151 fingers of 2 um) runs at 2.3 mA. Its cascode M2 takes its gate from vcas, a diode copy of M2 over a fixed drop in bias_mirror, and M1's gate comes from a replica of 24 of its fingers that is cascoded at the same vcas, so the current does not follow the supply. A clamp in bias_mirror holds the replica's gate while vcas rises at power-up, so M1 peaks at about 1.5 times its final current at most. Lload (9.9 nH) resonates with the MIM CT, which returns to vdd so that the tank closes inside the cell, and RISO (10 ohm) isolates the tank from rf_out. RGS (8 ohm) between the DC block and the gates keeps the input's real part positive up to 10 GHz. Ls (3.275 nH) returns through gnd_rf, whose own 0.5 nH down-bond the match counts, and a 152 pF MOS decoupling sits between vdd and vss. The contour method sizes Ls, Lg (14.58 nH), RL (343 ohm, three res_high_po units beside a string of two) and CT around M1 with the diodes' 100 fF and the drawn gate wiring (doc/design_notes.rst). lna_core, esd_rf, bias_mirror and env_detector are drawn in Magic with the kit's own device generators (doc/figures/*_layout.png, from `make layout-figures`).
+M1 (302 um in 151 fingers of 2 um) runs at 2.3 mA. Its cascode M2 takes its gate from vcas, a diode copy of M2 over a fixed drop in bias_mirror, and M1's gate comes from a replica of 24 of its fingers that is cascoded at the same vcas, so the current does not follow the supply. A clamp in bias_mirror holds the replica's gate while vcas rises at power-up, so M1 peaks at about 1.5 times its final current at most. Lload (9.9 nH) resonates with the MIM CT, which returns to vdd so that the tank closes inside the cell, and RISO (10 ohm) isolates the tank from rf_out. RGS (8 ohm) between the DC block and the gates keeps the input's real part positive up to 10 GHz. Ls (3.275 nH) returns through gnd_rf, whose own 0.5 nH down-bond the match counts, and a 152 pF MOS decoupling sits between vdd and vss. The contour method sizes Ls, Lg (14.58 nH), RL (343 ohm, three res_high_po units beside a string of two) and CT around M1 with esd_rf's 100 fF and the drawn gate wiring (doc/design_notes.rst). lna_core, esd_rf, bias_mirror and env_detector are drawn in Magic with the kit's own device generators (doc/figures/*_layout.png, from `make layout-figures`).
 
 The gain of every row is rf_out's voltage over the source's EMF at 1575.42 MHz, with the 50 ohm source, the board's Lg (Q 30) and the 200 fF pad at the input and rf_out loaded by the mixer's 150 fF and the detector alone. It is not the S21 of the Touchstone files that `make touchstone` writes (the bare macro between two 50 ohm ports), and each file's header says so.
 
@@ -65,9 +65,9 @@ The five planted faults are each caught in that run: the start-up injector disco
 
 signoff/pending, which CI prints, holds three items of the project's own, with no signoff row under them. The single-balanced mixer that the specification puts after the LNA is not built yet. The esd_gate row leaves out the contacts' resistance, which no model carries, and counted by hand it takes M1's gate to about 8.3 V at tt in a positive zap, above the row's 6 V, so the antenna pin is not yet shown to survive 2 kV. And the gain and NF with wire and contact resistance miss their aims against capacitance only (below).
 
-The Verilog-A model (model/gps_l1_lna.va) is fitted at each corner from separate block runs on the extracted transistors and run beside them by the model bench. Its own noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise, so the model's NF row checks the fit, not the circuit.
+The Verilog-A model (model/gps_l1_lna.va) is fitted at each corner from separate block runs on the extracted transistors and run beside them by the model bench. Its own noise figure equals the transistors' by construction, since its noise source is taken from their input-referred noise, so the model's NF row checks the fit, not the circuit. `make model-sweeps` in the same clone gave the model's input 1 dB compression point as -11.2 dBm at tt (-12.6 dBm at ss_cold, -8.5 dBm at ff_hot). The two-tone run on the transistors (`make model-two-tone`) has not been repeated on this design; on the one before the ESD devices and the redrawn core it read -2.7 dBm at tt against -2.5 dBm from the model.
 
-Capacitance-only extraction sees neither wire nor contact resistance. `make rc-check` extracts lna_core and esd_rf with Magic's wire resistance and runs the gain and noise benches on them: by hand on commit 373a18d the gain was 0.45 dB lower and the NF 0.27 dB higher at tt (15.33 dB and 2.23 dB), and 0.43 dB and 0.25 dB at ff_hot, -20 C, 1.62 V, where the gain of 14.74 dB still meets its row. That misses the aims of 0.3 and 0.2 dB, and signoff/pending says so. The wiring costs about 0.02 dB of it, the rest is in the devices' own heads and contacts. The gate path from RGS's gate end to M1's 151 gates reads 4.75 ohm in that netlist (one head of RGS, the strap and the fingers' contacts), in place of the 0.86 ohm that was estimated for the fingers alone.
+Capacitance-only extraction sees neither wire nor contact resistance. `make rc-check` extracts lna_core and esd_rf with Magic's wire resistance and runs the gain and noise benches on them: run by hand on the circuits of commit 373a18d, the gain was 0.45 dB lower and the NF 0.27 dB higher at tt (15.33 dB and 2.23 dB), and 0.43 dB and 0.25 dB at ff_hot, -20 C, 1.62 V, where the gain of 14.74 dB still meets its row. That misses the aims of 0.3 and 0.2 dB, and signoff/pending says so. The wiring costs about 0.02 dB of it, the rest is in the devices' own heads and contacts. The gate path from RGS's gate end to M1's 151 gates reads 4.75 ohm in that netlist (one head of RGS, the strap and the fingers' contacts), in place of the 0.86 ohm that was estimated for the fingers alone.
 
 ## Ports
 
