@@ -121,7 +121,7 @@ The first whole circuit was simulated and read again against the plan, and the p
      - vcas must sit between about 1.1 and 1.45 V, track VGS2, and rise with pbias at start-up, since a lagging vcas drives M1 fully on.
      - medium
      - vcas is a diode copy of M2 over a 17 kohm drop fed by four PMOS units from pbias, so it rises with pbias and keeps at least 0.3 V on its feed at 1.62 V.
-     - vcas_window row at both supply and temperature ends (1.167 to 1.318 V; in doc/crossings.rst the 100 ns and 1 ms ramps settle by 1.9 us and 874 us); startup bench; crossings with 100 ns and 1 ms ramps
+     - vcas_window row at both supply and temperature ends (1.167 to 1.318 V; in doc/crossings.rst the 100 ns and 1 ms ramps settle by 1.3 us and 874 us); startup bench; crossings with 100 ns and 1 ms ramps
    * - R20
      - Lload carries only 75 to 80% of M1's current, so a band read there is wrong by a corner-dependent share.
      - medium
