@@ -91,7 +91,7 @@ make test      # builds the netlists, the logic, the layouts and the Python pack
 make signoff   # builds, then signoff run on every configuration in signoff/
 ```
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 852 s on commit 373a18d: the tests took 26 s, the models configuration's rows 606 s and its four faults 161 s, with the four drawn cells extracted.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the system packages, runs both commands and prints signoff/pending. Its wall time in a clean clone with an empty HOME on this 8-core machine was 852 s on commit 373a18d: the tests took 26 s, the models configuration's rows 606 s and its four faults 161 s, with the four drawn cells extracted. A second run on 772035b took 816 s and gave the same spec/table.md.
 
 While working on one bench, `make sim BENCH=gain CORNER=tt` runs that bench alone in the project's environment (`SIMFLAGS=--schematic` and `CONFIG=signoff/lna_core.toml` are optional), and `make rerun RUN=build/signoff/gps_l1_lna.sim.gain/spec/gain/tt_temp_-20_vdd_1.62` runs one of its run folders again by plain ngspice with the project's .spiceinit (the settings signoff uses, ngbehavior=hsa and one thread) and prints both sets of figures. Every make target and script that runs ngspice itself reads that .spiceinit.
 
