@@ -15,7 +15,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
-from gpslna.tables import MeasurementError
+from gpslna.tables import MeasurementError, spice_number
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 CONFIG = "signoff/gps_l1_lna.toml"
@@ -57,14 +57,6 @@ def net_of(node):
     return node.split("__", 1)[0]
 
 
-def parse_value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise MeasurementError(f"value {text!r} is not a number")
-    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match.group(1)) * scale[match.group(2)]
-
-
 def read_netlist(text, cell):
     """Return the ports, wire resistors (node, node, ohms) and devices (name, model, nodes, params)."""
     lines = []
@@ -87,7 +79,7 @@ def read_netlist(text, cell):
         elif inside and keyword.startswith("r"):
             if len(words) < 4:
                 raise MeasurementError(f"resistor line is short: {line}")
-            ohms = parse_value(words[3])
+            ohms = spice_number(words[3])
             if ohms < 0:
                 raise MeasurementError(f"{words[0]} is negative")
             resistors.append((words[1], words[2], ohms))
@@ -256,7 +248,7 @@ def read_values(path):
             if row.get("row") == name:
                 if figure in figures:
                     raise MeasurementError(f"{path} holds {name} twice")
-                figures[figure] = parse_value(row.get("value", ""))
+                figures[figure] = spice_number(row.get("value", ""))
     missing = set(ROWS) - set(figures)
     if missing:
         raise MeasurementError(f"{path} has no {' or '.join(sorted(missing))}")

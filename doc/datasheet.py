@@ -25,7 +25,7 @@ from gpslna.constants import BAND_HZ, CARRIER_HZ  # noqa: E402
 from gpslna.noise import gain_and_noise_figure, noise_figure_db, read_noise  # noqa: E402
 from gpslna.sparam import edwards_sinsky_mu, read_reflection, read_touchstone  # noqa: E402
 from gpslna.startup import parse_bands  # noqa: E402
-from gpslna.tables import MeasurementError, read_table  # noqa: E402
+from gpslna.tables import MeasurementError, read_table, spice_number  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 CONFIG = "signoff/gps_l1_lna.toml"
@@ -130,15 +130,6 @@ class Point:
 
 WHERE = re.compile(r"(?P<corner>\w+?)(?P<settings>(?: [a-z_][a-z0-9_]*=-?\d+(?:\.\d+)?(?:[a-z]+)?)*)"
                    r"(?: sample (?P<sample>\d+))?(?:, (?P<statistic>.+))?")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A number with ngspice's scale suffix, such as 100n or 10u."""
-    match = re.fullmatch(r"(-?\d+(?:\.\d+)?)([a-z]*)", text)
-    if not match or match[2] not in SCALE:
-        raise DatasheetError(f"'{text}' is not a number with a scale ngspice knows")
-    return float(match[1]) * SCALE[match[2]]
 
 
 def parse_where(text, corners):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from gpslna.tables import MeasurementError, check_scale, read_table
+from gpslna.tables import MeasurementError, check_scale, read_table, spice_number
 
 
 def wrdata_text(names, columns):
@@ -91,3 +91,15 @@ def test_scale_must_increase():
     for values in ([1, 1, 2], [3, 2, 1], [1, math.nan, 3], [1]):
         with pytest.raises(MeasurementError):
             check_scale(np.array(values, dtype=float), "scale")
+
+
+@pytest.mark.parametrize("text, value", [("100n", 100e-9), ("10u", 10e-6), ("1.4268k", 1426.8), ("2.2meg", 2.2e6),
+                                         ("-20", -20.0), ("1.62", 1.62), ("3e-3", 3e-3), ("0.5p", 0.5e-12)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "n", "10x", "1.2.3", "1e", "ten"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(MeasurementError):
+        spice_number(text)

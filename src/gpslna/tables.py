@@ -2,12 +2,24 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
 
 class MeasurementError(ValueError):
     """Input that cannot give a trustworthy figure."""
+
+
+SPICE_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as ngspice and Magic write it, with an optional scale suffix (100n, 1.4268k, 2e-3)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(text).strip().lower())
+    if not match:
+        raise MeasurementError(f"value {text!r} is not a number")
+    return float(match[1]) * SPICE_SCALE[match[2] or ""]
 
 
 def check_scale(values, name):
