@@ -123,7 +123,7 @@ Electrical characteristics
 Typical performance
 -------------------
 
-Every figure is drawn by ``make datasheet`` and names its source and its run under the plot. Transistor figures come from the extracted layouts of lna_core, esd_rf, bias_mirror and env_detector with cgm_bias, test_mux and mode_logic on their schematics, and the output-power figure comes from the Verilog-A model. The figures are taken with ideal vdd and vss; the rows that carry "in the package" in the table repeat gain, NF, S11 and mu behind 1 nH of bond wire on vdd and on vss.
+Every figure is drawn by ``make datasheet`` and names its source and its run under the plot. Transistor figures come from the extracted layouts of lna_core, esd_rf, bias_mirror and env_detector with cgm_bias, test_mux and mode_logic on their schematics, and the output-power figure comes from the Verilog-A model. The figures are taken with ideal vdd and vss; the rows that carry "in the package" in the table repeat gain, NF, S11 and mu behind 1 nH of bond wire on vdd and on vss. The package mu row is met in the run, but its least value, near 0.28 GHz at the supply's resonance with the bond wires, is within the simulator's numerical error of 1.
 
 .. figure:: figures/gain_noise.png
 

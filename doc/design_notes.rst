@@ -147,9 +147,9 @@ Package
 
 A package puts bond wires in vdd and vss. With 1 nH on each, shared by the input loop and the output, mu fell below 1 at ff, -20 C, and with CT returned to vss the tank's current crossed the supply bond wires. Ls therefore returns to its own pin gnd_rf, whose 0.5 nH down-bond (Q 20) every bench carries (``rf_return`` in benches/fixture.spice), and CT returns to vdd, so the tank closes inside lna_core.
 
-MD, twelve nfet_01v8 of W 400 L 4 in 10 um fingers between vdd and vss, gives 152 pF of gate oxide in lna_core. It is sized by the supply ripple it leaves at 1575.42 MHz, at most -30 dB relative to the EMF: in a scratch sweep 100 pF left -32 dB but let the supply resonance with the bond wires (about 290 MHz for 150 pF) take mu to 0.99 at ff_hot near 355 MHz, where 150 pF and more kept mu above 1.24. The 4 um channel gives the bank about 0.2 ohm of series resistance (an estimate, since the kit's model charges the gate through no channel resistance), which with the bond wires' own loss damps that resonance. A 4 um channel also keeps the bank's gate resistance near 0.08 ohm.
+MD, twelve nfet_01v8 of W 400 L 4 in 10 um fingers between vdd and vss, gives 152 pF of gate oxide in lna_core. It is sized by the supply ripple it leaves at 1575.42 MHz, at most -30 dB relative to the EMF: in a scratch sweep 100 pF left -32 dB but let the supply resonance with the bond wires (about 290 MHz for 150 pF) take mu to 0.99 at ff_hot near 355 MHz. With MD's 152 pF the dip sits near 0.28 GHz, within the simulator's numerical error of 1 (below). The 4 um channel gives the bank about 0.2 ohm of series resistance (an estimate, since the kit's model charges the gate through no channel resistance), which with the bond wires' own loss damps that resonance. A 4 um channel also keeps the bank's gate resistance near 0.08 ohm.
 
-The package fixture (``package`` and ``package_input`` in benches/fixture.spice) puts 1 nH of Q 20 on vdd and on vss, with gnd_rf on its own 0.5 nH. The supply, the source with its Lg and the tester are on the board's ground, and rf_out, the mixer's 150 fF and the pad's 200 fF are on the chip's vss. With the package, at every corner and both ends of temperature, the gain is 15.05 to 15.90 dB (against 15.17 to 15.97 dB on ideal supplies), the NF 1.54 to 2.56 dB, S11 -9.3 to -8.5 dB, mu at least 1.14 and the supply ripple -37.8 to -36.7 dB of the EMF, all on the extracted cells. S11 has the thinnest margin, because the pad, CB's bottom plate and DN return through the vss bond wire while the source returns to the board. A smaller Lg helps the package's S11 and hurts the bare macro's (13.8 nH gave -9.0 and -11.4 dB at ff_hot, -20 C), and Lg stays at the contour script's 14.58 nH.
+The package fixture (``package`` and ``package_input`` in benches/fixture.spice) puts 1 nH of Q 20 on vdd and on vss, with gnd_rf on its own 0.5 nH. The supply, the source with its Lg and the tester are on the board's ground, and rf_out, the mixer's 150 fF and the pad's 200 fF are on the chip's vss. With the package, at every corner and both ends of temperature, the gain is 15.05 to 15.90 dB (against 15.17 to 15.97 dB on ideal supplies), the NF 1.54 to 2.56 dB, S11 -9.3 to -8.5 dB, mu at least 1.14 in the run and the supply ripple -37.8 to -36.7 dB of the EMF, all on the extracted cells. The package's least mu shows no margin, though. It falls at the resonance of the vdd and vss bond wires with MD, near 0.28 GHz, where |S11| is about 0.99 and mu rests on S11's fourth decimal, which ngspice does not resolve: at ff_hot, -20 C, 1.98 V package_sparam.sp reads 1.144 with the default solver and 0.990 with ``.options klu``, on operating points that agree to six digits (M1 at 2.56408 mA in both). The dip is within the simulator's numerical error of 1. S11's margin is thin too, because the pad, CB's bottom plate and DN return through the vss bond wire while the source returns to the board. A smaller Lg helps the package's S11 and hurts the bare macro's (13.8 nH gave -9.0 and -11.4 dB at ff_hot, -20 C), and Lg stays at the contour script's 14.58 nH.
 
 S11 is judged with rf_out into its own load (the mixer's 150 fF and the detector), not into a 50 ohm port. ngspice's .sp needs two ports and keeps a port's 50 ohm in every analysis, so the sparam benches take S11 from an .ac run with port 1 as a 1 V EMF behind 50 ohm (S11 = 2 v(board) - 1, written to s11.dat) and port 2's DC block set to 0 F. The block is set back to 10 nF for the two-port mu run.
 
@@ -281,7 +281,7 @@ Silicon integration
 
 - **With esd_rf's 100 fF at the pad, the contour script found no point** at its -20 dB S11 target, because the real part at the pad peaks near 36 ohm with that much on the pad side. The target is -15 dB.
 - **With the drawn wiring in the model, the least NF at 2.3 mA moved to 278 um and the output Q bound failed.** M1 is held at its drawn 151 fingers (``--fingers 151``), and the bound allows 0.3 dB at the MIM's spread instead of 0.25 dB.
-- **A 100 pF decoupling let mu fall to 0.99 near 355 MHz** at ff_hot in the package, at the supply's resonance with the bond wires. 150 pF and more keep it above 1.24, and MD is 152 pF.
+- **A 100 pF decoupling let mu fall to 0.99 near 355 MHz** at ff_hot in the package, at the supply's resonance with the bond wires. MD is 152 pF, and with it the dip, near 0.28 GHz, is within the simulator's numerical error of 1.
 - **The sparam bench found a false operating point with rf_in at 2.5 V** once the ESD diodes were at rf_in, since port 1 was DC-blocked and rf_in returned to ground only through 10 Mohm, which the diodes' leakage overcame. Port 1 now feeds the board side of Lg without a block, as the source does, and the bench prints v(rf_in).
 - **ngspice refused a lone port 2** ("incorrect port ordering") and keeps a port's 50 ohm in .ac runs, so the one-port S11 run sets port 2's block to 0 F instead of removing the port.
 - **The first esd_rf drawing read 171 fF against 93 fF of junction**, with metal2 fingers. rf_in now runs on metal3 fingers, the rails on metal4, and the stripes are shorter.

@@ -163,7 +163,7 @@ The drawn core was then read as a design review and simulated with what the benc
      - With 1 nH on vdd and on vss, shared by the input loop and the output, mu fell to 0.876 at 3.16 GHz (ff, -20 C).
      - high
      - Ls returns to its own pin gnd_rf, whose 0.5 nH down-bond every bench models and the contour script counts in series with Ls (the built Ls is 3.16 nH). A 152 pF MOS decoupling sits between vdd and vss in lna_core.
-     - package_mu row (benches/package_sparam.sp with the package fixture of benches/fixture.spice) at every corner and both ends of temperature: 1.14 at least, extracted
+     - package_mu row (benches/package_sparam.sp with the package fixture of benches/fixture.spice) at every corner and both ends of temperature: 1.14 at least in the run, extracted, but the dip near 0.28 GHz (the supply's resonance with the bond wires) is within the simulator's numerical error of 1, so no margin is shown there
    * - R25
      - rf_in had no protection, so an HBM zap landed across CB and M1's gate oxide. Diodes of about 110 fF with the old Lg took S11 to -4.68 dB at ss, -20 C.
      - high
@@ -188,7 +188,7 @@ The drawn core was then read as a design review and simulated with what the benc
      - With CT returned to vss while Lload and RL return to vdd, the tank's current crosses the supply bond wires, and the package took the schematic gain to 13.92 dB at ss, 85 C, 1.98 V.
      - high
      - CT returns to vdd, and the decoupling is sized for a vdd ripple of at most -30 dB of the EMF.
-     - package_gain, package_nf, package_s11, package_mu and package_ripple rows at every corner and both ends of temperature (and of supply for gain and ripple): gain 15.05 dB, NF 2.56 dB, S11 -8.5 dB, mu 1.14 and ripple -36.7 dB at worst, extracted
+     - package_gain, package_nf, package_s11, package_mu and package_ripple rows at every corner and both ends of temperature (and of supply for gain and ripple): gain 15.05 dB, NF 2.56 dB, S11 -8.5 dB, mu 1.14 (met in the run, but within the simulator's numerical error of 1 near 0.28 GHz) and ripple -36.7 dB at worst, extracted
    * - R30
      - Power-down as planned would hold the start-up injector off against a fully-on PMOS and draw up to 4.8 uA.
      - high

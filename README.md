@@ -37,7 +37,7 @@ From the run of `signoff run` on every configuration that CI made in a clean clo
 | S11, 1555 to 1595 MHz, rf_out into its load | at most -8 dB | -12.8 dB | ff_hot, -20 C | -13.7 to -12.8 dB | extracted | met |
 | S11, package (project row) | at most -8 dB | -8.5 dB | ff_hot, -20 C | -9.3 to -8.5 dB | extracted | met |
 | Stability factor mu, 0.1 to 10 GHz | at least 1 | 1.27 | ff_hot, -20 C | 1.27 to 1.34 | extracted | met |
-| mu, package (project row) | at least 1 | 1.14 | ff_hot, -20 C | 1.14 to 1.33 | extracted | met |
+| mu, package (project row) | at least 1 | 1.14 | ff_hot, -20 C | 1.14 to 1.33 | extracted | met in the run, but its dip near 0.28 GHz, at the supply's resonance with the bond wires, is within the simulator's numerical error of 1, so the package shows no stability margin there |
 | vdd ripple over the EMF at 1575.42 MHz, package (project row) | at most -30 dB | -36.7 dB | ff_hot, 85 C, 1.98 V | -37.8 to -36.7 dB | extracted | met |
 | Supply power, 1.8 V and 27 C | at most 10 mW | 5.27 mW | tt | | extracted | met |
 | Test pin rise, -25 dBm tone, 300 ns | at least 15 mV | 77.4 mV | ff_hot | 77.4 to 87.3 mV | extracted | met |
@@ -59,7 +59,7 @@ From the run of `signoff run` on every configuration that CI made in a clean clo
 | Test copy, mismatch sigma over mean (project row) | at most 5% | 3.5% | ss_cold | 2.5 to 3.5% | extracted | met |
 | vcas window (project row) | 1.10 to 1.45 V | 1.167 V | ff_hot, -20 C, 1.62 V | 1.167 to 1.318 V | extracted | met |
 
-The package changes little: the worst gain falls from 15.17 to 15.05 dB, the worst NF rises from 2.54 to 2.56 dB, and the worst S11 moves from -12.8 to -8.5 dB, the thinnest margin of the table, because the pad's capacitance and the ESD devices return through the vss bond wire. The supply power (5.27 mW) is a DC figure and the package leaves it alone.
+The package changes little: the worst gain falls from 15.17 to 15.05 dB, the worst NF rises from 2.54 to 2.56 dB, and the worst S11 moves from -12.8 to -8.5 dB, because the pad's capacitance and the ESD devices return through the vss bond wire. The package's mu has the thinnest margin of the table, none that the simulation resolves: near 0.28 GHz |S11| is about 0.99, mu rests on S11's fourth decimal, and ngspice's linear solvers disagree there by more than the 0.14 above 1 (doc/design_notes.rst). The supply power (5.27 mW) is a DC figure and the package leaves it alone.
 
 The five planted faults are each caught in that run: the start-up injector disconnected (startup row, 30 us at tt), a metal2 slab shorting RGS in the lna_core layout (mu row, -1.39), Lload entered as 99 nH (the model's own gain, 7.8 dB at ss_cold), en_det_b decoded without test_mode (logic bench, 96 failures), and esd_rf's diode to vdd drawn as a second device to vss (LVS of esd_rf's configuration). The four drawn blocks each end SIGNOFF PASS in their own configuration (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and rows on the block alone).
 
@@ -77,7 +77,6 @@ Capacitance-only extraction sees neither wire nor contact resistance. `make rc-c
 | gnd_rf | ground | return of Ls, on its own bond wire (0.5 nH, counted in the match) |
 | rf_in | input | RF input at the pad, after the off-chip Lg (14.58 nH, Q 30), with ESD devices to vdd and vss |
 | rf_out | output | to the mixer input (150 fF) |
-| tank | analog | to the on-chip Lload (9.9 nH) from vdd; no other load |
 | test_mode | input | 1 connects test_pin, 0 leaves it open |
 | test_sel | input | 0 selects the detector output, 1 the bias current copy (11.6 uA at tt) |
 | test_pin | analog | DC test pin, 10 pF on the tester side |
